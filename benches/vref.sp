@@ -1,0 +1,34 @@
+SAMREF operating point from a supply ramp at mid code
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+* SUPPLY
+* 10 us ramp through the supply's own resistance
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vdd 10
+
+* TRIM PINS
+* Mid code 10000 from pin drivers with 1 kOhm output resistance
+vhi hi 0 pwl(0 0 10u {vdd})
+rt4 hi trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+
+.control
+set num_threads=1
+save v(vref) i(vsup) @m.xdut.xstart.xpu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8[id]
+tran 20n 200u
+meas tran vref_v avg v(vref) from=180u to=200u
+meas tran isup avg i(vsup) from=180u to=200u
+meas tran ipull avg @m.xdut.xstart.xpu1.msky130_fd_pr__pfet_01v8[id] from=180u to=200u
+meas tran iinject avg @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8[id] from=180u to=200u
+let idd_ua = -isup*1e6
+let startup_ua = (abs(ipull) + abs(iinject))*1e6
+print vref_v idd_ua startup_ua
+.endc
+.end
