@@ -11,5 +11,5 @@ xnb out da vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=1 ad=1.74 as=1.74 pd=12.5
 xn0 vg out vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Dominant pole at OUT; MIM so that its value holds while OUT moves over corners
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 .ends samref_ota_load

@@ -1,0 +1,32 @@
+SAMREF supply rejection with a 2 pF load
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+vsup sup 0 dc {vdd} ac 1
+rsup sup vdd 10
+rt4 vdd trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+
+.nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
+
+.control
+set num_threads=1
+op
+let vref_op_v = v(vref)
+print vref_op_v
+if vref_op_v < 1.0
+  echo psrr bench: the core is not running at its operating point
+  quit 1
+end
+ac dec 20 10 10meg
+meas ac gain_1k find vdb(vref) at=1e3
+let psrr_1k_db = -gain_1k
+print psrr_1k_db
+.endc
+.end

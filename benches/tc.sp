@@ -1,0 +1,23 @@
+SAMREF VREF from -40 to 125 C at mid code
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+vsup vdd 0 {vdd}
+rt4 vdd trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+
+* The core has a second, zero-current solution; start the sweep in the running one.
+.nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
+
+.control
+set num_threads=1
+dc temp -40 125 1
+wrdata tc.txt v(vref)
+.endc
+.end

@@ -1,0 +1,154 @@
+"""Bench figures from the curves that the decks write with wrdata.
+
+Each subcommand reads its file from the run folder ($SIGNOFF_DIR, or --dir) and
+prints its figures as name = number, which is what the sign-off reads.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+from samref.measure import box_tc_ppm, interpolate
+
+
+def read_columns(path, vectors, complex_values=False):
+    """Vectors of an ngspice wrdata file: the scale, then one list a vector."""
+    width = 3 if complex_values else 2
+    scale, columns = [], [[] for _ in range(vectors)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width * vectors:
+                raise ValueError(f"{path}:{number}: expected {width * vectors} columns, got {len(fields)}")
+            values = [float(field) for field in fields]
+            for number_of_value in values:
+                if not math.isfinite(number_of_value):
+                    raise ValueError(f"{path}:{number}: value is not a number")
+            scale.append(values[0])
+            for index in range(vectors):
+                chunk = values[index * width:(index + 1) * width]
+                columns[index].append(complex(chunk[1], chunk[2]) if complex_values else chunk[1])
+    if len(scale) < 2:
+        raise ValueError(f"{path}: fewer than two points")
+    return scale, columns
+
+
+# TEMPERATURE COEFFICIENT
+
+def tc_figures(temps, vref, minimum_v=1.0):
+    if min(vref) < minimum_v:
+        raise ValueError(f"VREF falls to {min(vref):.3f} V in the sweep: the core is not running")
+    return {"tc_ppm": box_tc_ppm(temps, vref), "vref_27c_v": interpolate(temps, vref, 27.0)}
+
+
+# START-UP
+
+def settle_time(times, values, ramp_end, band=0.01, tail=0.1, minimum_v=1.0):
+    """Time from the end of the ramp until the curve stays within band of its final value.
+
+    The final value is the mean over the last tail share of the run. A curve that
+    never starts, or leaves the band in the last sample, counts the whole window.
+    """
+    if times[-1] <= ramp_end:
+        raise ValueError("the run ends before the ramp does")
+    last = [v for t, v in zip(times, values) if t >= times[-1] * (1 - tail)]
+    final = sum(last) / len(last)
+    window = times[-1] - ramp_end
+    if final < minimum_v:
+        return window, final
+    outside = [t for t, v in zip(times, values) if abs(v - final) > band * final]
+    if not outside:
+        return 0.0, final
+    return min(max(outside[-1] - ramp_end, 0.0), window), final
+
+
+# LOOP GAIN
+
+def tian_loop_gain(v_return, v_forward, i_through):
+    """Loop gain from a voltage run and a current run at one break point.
+
+    The voltage run gives v_return and v_forward on the two sides of the probe
+    source; the current run injects 1 A into the forward side, and i_through is
+    the probe source's current, from the return side to the forward side.
+    """
+    t_voltage = -v_return / v_forward
+    i_return = -i_through
+    i_forward = 1.0 - i_return
+    # (Tv Ti - 1) / (Tv + Ti + 2) with Ti = i_return / i_forward, cleared of i_forward
+    return (t_voltage * i_return - i_forward) / ((t_voltage + 2.0) * i_forward + i_return)
+
+
+def loop_figures(freqs, gain):
+    """DC gain, unity-gain frequency and phase margin of a loop gain curve."""
+    magnitudes = [abs(value) for value in gain]
+    phases = unwrap([math.degrees(cmath.phase(value)) for value in gain])
+    if magnitudes[0] <= 1.0:
+        raise ValueError("loop gain is below 1 at the lowest frequency")
+    for index in range(1, len(freqs)):
+        if magnitudes[index] <= 1.0:
+            share = math.log(magnitudes[index - 1]) / (math.log(magnitudes[index - 1]) - math.log(magnitudes[index]))
+            log_f = math.log(freqs[index - 1]) + share * (math.log(freqs[index]) - math.log(freqs[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return {"dc_gain_db": 20 * math.log10(magnitudes[0]),
+                    "crossover_khz": math.exp(log_f) / 1e3,
+                    "pm_deg": 180.0 + phase - 360.0 * round(phases[0] / 360.0)}
+    raise ValueError("loop gain never falls to 1 in the sweep")
+
+
+def unwrap(degrees):
+    result = [degrees[0]]
+    for value in degrees[1:]:
+        step = value - result[-1]
+        result.append(result[-1] + step - 360.0 * round(step / 360.0))
+    return result
+
+
+# TRIM
+
+def trim_figures(times, vref, start, dwell, codes=32, mid_code=16):
+    """Span and steps from a stair of codes, each sampled at the end of its dwell."""
+    levels = [interpolate(times, vref, start + dwell * (code + 1) - dwell * 0.05) for code in range(codes)]
+    middle = levels[mid_code]
+    steps = [(high - low) / middle * 100 for low, high in zip(levels, levels[1:])]
+    return {"span_pct": (levels[-1] - levels[0]) / middle * 100,
+            "step_max_pct": max(steps), "step_min_pct": min(steps),
+            "vref_code0_v": levels[0], "vref_code31_v": levels[-1]}, levels
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["tc", "startup", "loop", "trim"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--ramp-end", type=float, default=10e-6)
+    parser.add_argument("--start", type=float, default=60e-6)
+    parser.add_argument("--dwell", type=float, default=10e-6)
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.dir)
+
+    if args.figure == "tc":
+        temps, (vref,) = read_columns(folder / "tc.txt", 1)
+        figures = tc_figures(temps, vref)
+    elif args.figure == "startup":
+        times, (vref,) = read_columns(folder / "startup.txt", 1)
+        settle, final = settle_time(times, vref, args.ramp_end)
+        figures = {"settle_us": settle * 1e6, "vref_final_v": final}
+    elif args.figure == "loop":
+        freqs, (v_return, v_forward, i_through) = read_columns(folder / "loop.txt", 3, True)
+        gain = [tian_loop_gain(*point) for point in zip(v_return, v_forward, i_through)]
+        figures = loop_figures(freqs, gain)
+    else:
+        times, (vref,) = read_columns(folder / "trim.txt", 1)
+        figures, _ = trim_figures(times, vref, args.start, args.dwell)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

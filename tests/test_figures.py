@@ -1,0 +1,216 @@
+import cmath
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from samref import figures, loopcut
+from samref.measure import box_tc_ppm, interpolate, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+# BOX TC
+
+def test_box_tc_of_a_straight_line():
+    temps = list(range(-40, 126, 5))
+    vref = [1.2 * (1 + 50e-6 * (t - 27)) for t in temps]
+    assert box_tc_ppm(temps, vref) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_box_tc_of_a_parabola_uses_the_27c_value():
+    temps = list(range(-40, 126))
+    vref = [1.2 - 2e-6 * (t - 42.5) ** 2 for t in temps]
+    spread = max(vref) - min(vref)
+    assert spread == pytest.approx(2e-6 * 82.5 ** 2, rel=1e-3)
+    assert box_tc_ppm(temps, vref) == pytest.approx(spread / (interpolate(temps, vref, 27) * 165) * 1e6)
+
+
+@pytest.mark.parametrize("temps, vref", [
+    ([27], [1.2]),
+    ([0, 27, 50], [1.2, 1.2]),
+    ([0, 27, 50], [1.2, float("nan"), 1.2]),
+    ([30, 40, 50], [1.2, 1.2, 1.2]),
+])
+def test_box_tc_refuses_bad_input(temps, vref):
+    with pytest.raises(ValueError):
+        box_tc_ppm(temps, vref)
+
+
+def test_tc_figures_refuse_a_core_that_is_off():
+    with pytest.raises(ValueError):
+        figures.tc_figures([-40, 27, 125], [1.2, 0.01, 1.2])
+
+
+# START-UP
+
+def rising(tau, ramp_end=10e-6, stop=150e-6, final=1.2):
+    times = [k * 0.1e-6 for k in range(int(stop / 0.1e-6) + 1)]
+    values = [final * (1 - math.exp(-(t - ramp_end) / tau)) if t > ramp_end else 0.0 for t in times]
+    return times, values
+
+
+def test_settle_time_of_an_exponential():
+    times, values = rising(5e-6)
+    settle, final = figures.settle_time(times, values, 10e-6)
+    assert settle == pytest.approx(5e-6 * math.log(100), rel=0.01)
+    assert final == pytest.approx(1.2, rel=1e-4)
+
+
+def test_settle_time_doubles_with_the_time_constant():
+    short, _ = figures.settle_time(*rising(4e-6), 10e-6)
+    long, _ = figures.settle_time(*rising(8e-6), 10e-6)
+    assert long / short == pytest.approx(2.0, rel=0.02)
+
+
+def test_settle_time_from_above():
+    times = [k * 0.1e-6 for k in range(1501)]
+    values = [1.2 * (1 + 0.5 * math.exp(-(t - 10e-6) / 5e-6)) if t > 10e-6 else 1.8 for t in times]
+    settle, _ = figures.settle_time(times, values, 10e-6)
+    assert settle == pytest.approx(5e-6 * math.log(50), rel=0.01)
+
+
+def test_a_core_that_never_starts_counts_the_whole_window():
+    times = [k * 1e-6 for k in range(151)]
+    settle, _ = figures.settle_time(times, [0.0] * len(times), 10e-6)
+    assert settle == pytest.approx(140e-6)
+
+
+def test_settle_time_refuses_a_run_shorter_than_the_ramp():
+    with pytest.raises(ValueError):
+        figures.settle_time([0, 5e-6], [0, 1.2], 10e-6)
+
+
+# LOOP GAIN
+
+def probe_values(forward_admittance, return_admittance, transadmittance):
+    """Probe readings of a loop whose return side is a Norton source -K v_forward."""
+    yf, yr, k = forward_admittance, return_admittance, transadmittance
+    v_forward = -yr / (k + yf + yr)
+    v_return = v_forward + 1.0
+    v_node = 1.0 / (k + yr + yf)
+    i_through = -(k + yr) * v_node
+    return v_return, v_forward, i_through
+
+
+@pytest.mark.parametrize("yf, yr", [(1e-3, 1e-6), (1e-6, 1e-3), (1e-4, 1e-4)])
+def test_tian_loop_gain_is_exact_on_both_loadings(yf, yr):
+    k = 0.05
+    expected = k / (yf + yr)
+    assert figures.tian_loop_gain(*probe_values(yf, yr, k)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_tian_loop_gain_sign_follows_the_feedback():
+    assert figures.tian_loop_gain(*probe_values(1e-3, 1e-6, 0.05)).real > 0
+    assert figures.tian_loop_gain(*probe_values(1e-3, 1e-6, -0.05)).real < 0
+
+
+def integrator_with_pole(freqs, unity, pole):
+    return [unity / (1j * f * (1 + 1j * f / pole)) for f in freqs]
+
+
+def test_loop_figures_of_an_integrator_with_one_pole():
+    freqs = [10 ** (k / 100) for k in range(100, 800)]
+    result = figures.loop_figures(freqs, integrator_with_pole(freqs, 1e5, 1e5))
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert result["crossover_khz"] == pytest.approx(100 * ratio, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.1)
+    assert result["dc_gain_db"] == pytest.approx(20 * math.log10(1e5 / 10), abs=0.01)
+
+
+def test_loop_figures_see_a_lower_margin_for_a_nearer_pole():
+    freqs = [10 ** (k / 100) for k in range(100, 800)]
+    near = figures.loop_figures(freqs, integrator_with_pole(freqs, 1e5, 5e4))
+    far = figures.loop_figures(freqs, integrator_with_pole(freqs, 1e5, 2e5))
+    assert near["pm_deg"] < far["pm_deg"] - 10
+
+
+def test_loop_figures_refuse_a_curve_without_crossover():
+    freqs = [10.0, 100.0, 1000.0]
+    with pytest.raises(ValueError):
+        figures.loop_figures(freqs, [100.0, 50.0, 20.0])
+    with pytest.raises(ValueError):
+        figures.loop_figures(freqs, [0.5, 0.2, 0.1])
+
+
+# TRIM
+
+def stair(levels, start=60e-6, dwell=10e-6):
+    times, values = [0.0], [levels[0]]
+    for code, level in enumerate(levels):
+        begin = start + dwell * code if code else 0.0
+        times += [begin + 1e-9, start + dwell * (code + 1)]
+        values += [level, level]
+    return times, values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_figures_pick_the_extreme_steps_in_either_order(order):
+    steps = [0.003 if k == 7 else 0.0032 for k in range(31)]
+    steps[20] = 0.0035
+    steps = steps[::order]
+    levels = [1.15]
+    for step in steps:
+        levels.append(levels[-1] + step)
+    result, sampled = figures.trim_figures(*stair(levels), 60e-6, 10e-6)
+    assert sampled == pytest.approx(levels)
+    assert result["step_max_pct"] == pytest.approx(0.0035 / levels[16] * 100)
+    assert result["step_min_pct"] == pytest.approx(0.003 / levels[16] * 100)
+    assert result["span_pct"] == pytest.approx(sum(steps) / levels[16] * 100)
+
+
+def test_trim_figures_show_a_falling_code():
+    levels = [1.15 + 0.003 * k for k in range(32)]
+    levels[9], levels[10] = levels[10], levels[9]
+    result, _ = figures.trim_figures(*stair(levels), 60e-6, 10e-6)
+    assert result["step_min_pct"] < 0
+
+
+# FILES
+
+def test_read_columns_of_a_written_case():
+    freqs, (first, second) = figures.read_columns(CASES / "wrdata_complex.txt", 2, True)
+    assert freqs == [10.0, 100.0]
+    assert first[1] == complex(0.5, -0.25)
+    assert second[0] == complex(3.0, 0.0)
+
+
+@pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_text.txt", "wrdata_nan.txt"])
+def test_read_columns_refuses_garbled_files(name):
+    with pytest.raises(ValueError):
+        figures.read_columns(CASES / name, 1)
+
+
+def test_read_wrdata_refuses_an_empty_file(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        read_wrdata(empty)
+
+
+def test_command_fails_without_its_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "samref.figures", "tc", "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "tc_ppm" not in result.stdout
+
+
+# GENERATED NETLISTS
+
+def test_loop_copy_matches_the_top_cell():
+    committed = (ROOT / "benches" / "samref_loop.spice").read_text()
+    assert committed == loopcut.cut(loopcut.TOP.read_text())
+
+
+def test_loop_cut_refuses_a_top_cell_without_the_ota():
+    with pytest.raises(ValueError):
+        loopcut.cut(".subckt samref vdd vss vref\n.ends samref\n")
+
+
+def test_resistor_leaf_matches_its_generator():
+    generated = subprocess.run([sys.executable, str(ROOT / "spice" / "samref_res.py")],
+                               capture_output=True, text=True, check=True).stdout
+    assert generated == (ROOT / "spice" / "samref_res.spice").read_text()
