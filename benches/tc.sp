@@ -17,7 +17,7 @@ cload vref 0 2p
 
 .control
 set num_threads=1
-dc temp -40 125 1
+dc temp -40 125 5
 wrdata tc.txt v(vref)
 .endc
 .end

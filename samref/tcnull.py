@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import importlib.util
 import csv
 import os
 import pathlib
@@ -11,6 +12,10 @@ import sys
 from samref.measure import box_tc_ppm, interpolate, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+GENERATOR = importlib.util.spec_from_file_location("samref_res", ROOT / "spice" / "samref_res.py")
+RESISTORS = importlib.util.module_from_spec(GENERATOR)
+GENERATOR.loader.exec_module(RESISTORS)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LEAVES = ["pnp", "mirror", "ota_pair", "ota_load", "bias", "trim", "startup", "wires"]
 
 
@@ -32,8 +37,11 @@ def run_point(work, r2_units, tune_l, shunt_l):
                        "@OUT@": folder / "vref.txt"}.items():
         deck = deck.replace(key, str(value))
     (folder / "run.sp").write_text(deck)
+    # Same ngspice settings as the sign-off runs, whose convergence they change
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True, timeout=600, env=environment)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise RuntimeError(f"ngspice failed in {folder}")
@@ -45,9 +53,9 @@ def run_point(work, r2_units, tune_l, shunt_l):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--units", type=int, nargs="+", default=list(range(44, 60, 2)))
-    parser.add_argument("--tune-l", type=float, nargs="+", default=[9.0])
-    parser.add_argument("--shunt-l", type=float, nargs="+", default=[500.0])
+    parser.add_argument("--units", type=int, nargs="+", default=list(range(48, 57)))
+    parser.add_argument("--tune-l", type=float, nargs="+", default=[RESISTORS.DEFAULTS["r2_tune_l"]])
+    parser.add_argument("--shunt-l", type=float, nargs="+", default=[RESISTORS.DEFAULTS["shunt_l"]])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--work", default="build/tcnull")
     parser.add_argument("--output", default="build/tcnull/tcnull.csv")

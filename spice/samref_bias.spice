@@ -1,8 +1,11 @@
 * OTA tail bias: Nb copies N0, Pb and P4 mirror it into the tail
 .subckt samref_bias vdd out t vss
 
-* Nb at a quarter of N0's width gives a 0.5 uA tail
-xnb pb out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Nb as wide as N0, with 50 mV across Rb at 0.5 uA, gives a quarter of N0's current.
+* Rb caps the tail near 8 uA when OUT is driven high. Without it the tail grows
+* until the pair's A side leaves saturation, and the core latches with VREF at VDD.
+xnb pb out nbs vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrb nbs vss vss sky130_fd_pr__res_high_po w=0.35 l=108
 
 * lvt at gm/ID near 20 so that P4 keeps its VSD under the tail at slow_cold
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

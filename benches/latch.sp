@@ -1,0 +1,30 @@
+SAMREF recovery from the high-current state
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+rt4 vdd trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+
+* START IN THE LATCHED STATE
+* OUT and the load diode high, VG near ground, VREF at the supply: the second
+* solution that a tail without a current limit holds.
+.ic v(xdut.out)=1.5 v(xdut.xota.da)=1.55 v(xdut.t)=1.7 v(xdut.vg)=0.08 v(vref)=1.6 v(xdut.a)=0.75 v(xdut.b)=0.82
+
+.control
+set num_threads=1
+save v(vref) i(vsup)
+tran 20n 100u uic
+meas tran vref_v avg v(vref) from=90u to=100u
+meas tran isup avg i(vsup) from=90u to=100u
+let idd_ua = -isup*1e6
+print vref_v idd_ua
+.endc
+.end
