@@ -4,7 +4,7 @@
 * Nb as wide as N0, with 50 mV across Rb at 0.5 uA, gives a quarter of N0's current.
 * Rb caps the tail near 8 uA when OUT is driven high. Without it the tail grows
 * until the pair's A side leaves saturation, and the core latches with VREF at VDD.
-xnb pb out nbs vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnb pb out nbs vss sky130_fd_pr__nfet_01v8 w=26.4 l=4 nf=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
 xrb nbs vss vss sky130_fd_pr__res_high_po w=0.35 l=108
 
 * lvt at gm/ID near 20 so that P4 keeps its VSD under the tail at slow_cold

@@ -1,15 +1,19 @@
 * OTA mirror load, core driver N0 and compensation capacitor
 .subckt samref_ota_load da out vg vss
 
-* Load at 0.25 uA, long and narrow for a low gm/ID, so that its offset
-* referred to the input stays small against the pair's
-xna da da vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnb out da vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Load at 0.25 uA, 330 um2 each from the error budget. L = 20 is the kit's
+* longest bin; even there the load runs near gm/ID 21, so area, not a low
+* gm/ID, keeps its input-referred offset below the pair's
+xna da da vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=20 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
+xnb out da vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=20 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
 
-* N0 carries the 2 uA of P0. W/L = 1 keeps VGS, and so OUT, under the tail
-* node at fast_hot; its gm sets the crossover with Cc.
-xn0 vg out vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* N0 carries the 2 uA of P0. W/L = 6.6 keeps VGS, and so OUT, low enough
+* that the tail source stays saturated at 125 C (at W/L = 1 VREF drooped
+* 25 mV); its gm over P0's sets the second stage's gain.
+xn0 vg out vss vss sky130_fd_pr__nfet_01v8 w=26.4 l=4 nf=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
 
-* Dominant pole at OUT; MIM so that its value holds while OUT moves over corners
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+* Dominant pole at OUT, about 11.6 pF: crossover 76 kHz at tt and 112 kHz at
+* fast_hot, a decade under the mirror and load poles, for 64 degrees of margin
+* there. MIM so that its value holds while OUT moves over corners
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 .ends samref_ota_load

@@ -9,12 +9,12 @@ import sys
 UNIT = {"w": 1.41, "l": 18.0}
 LSB = {"w": 1.41, "l": 6.3}
 DRAIN = {"w": 0.35, "l": 60.0}
-SHUNT = {"w": 0.35, "l": 600.0}
+SHUNT = {"w": 0.35, "l": 560.0}
 
 DEFAULTS = {
     "r1_units": 6,
     "r2_units": 52,
-    "r2_tune_l": 0.0,
+    "r2_tune_l": 8.0,
     "drain_units": 4,
     "shunt_units": 16,
     "shunt_l": SHUNT["l"],
@@ -47,7 +47,8 @@ def netlist(p):
     for bit in range(4, -1, -1):
         top, bottom = taps[4 - bit], taps[5 - bit]
         lines += chain(f"rs{bit}", top, bottom, 2 ** bit, LSB)
-    lines += ["", f"* R2 body, {p['r2_units']} units, placed at the TC null"]
+    lines += ["", f"* R2 body, {p['r2_units']} units and a piece {p['r2_tune_l']:g} um long of the same width:",
+              "* the TC null found by samref.tcnull, with the shunt length below"]
     if p["r2_tune_l"] > 0:
         lines += chain("r2", "t0", "r2_tune", p["r2_units"], UNIT)
         lines.append(resistor("r2t", "r2_tune", "e3", {"w": UNIT["w"], "l": p["r2_tune_l"]}))

@@ -14,7 +14,7 @@ xpu7 pu6 vss pu7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.121
 xpu8 pu7 vss sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sense copy of N0 at a quarter of its width: it can sink 0.5 uA, well above the pull-up
-xns sense out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns sense out vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=4 nf=1 ad=1.914 as=1.914 pd=14.18 ps=14.18
 
 * Injector, a follower from the sense node into OUT; long so that the kick stays moderate
 xni vdd sense out vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
