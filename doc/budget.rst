@@ -51,64 +51,61 @@ small rise of gm/ID near 0.95 V.
 Results
 -------
 
-The table below is the output of ``python3 -m samref.budget``, which also
-writes it to samref/data/budget_result.csv. The split uses the design gm/ID
-(12 for the mirrors, 20 for the pair, 8 for the load). L comes from the budget
-file and W = area / L. The gm/ID column is the tables' value at that W and L.
+The table below is the output of ``python3 -m samref.budget`` (``make
+budget``), which also writes it to samref/data/budget_result.csv. The split
+uses the design gm/ID: 12 for the mirrors, 20 for the pair and 20 for the load.
+A load of one device at 0.25 uA and L up to the kit's longest bin of 20.2 um
+runs in weak inversion, near gm/ID 19 to 21, so a lower design value cannot be
+reached. L comes from the budget file and W = area / L. The gm/ID column is the
+tables' value at that W and L.
 
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
 Device  Role           Part  Count  Area (um2)  W (um)  L (um)  gm/ID  Sigma (mV)  Share (%)
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
-p0      mirror_master  VT    1      143.1       17.89   8.00    10.8   0.0000      0.00
-p1      mirror_q1      VT    1      143.1       17.89   8.00    10.8   1.5102      4.93
-p2      mirror_q2      VT    1      440.7       36.72   12.00   12.1   2.6501      15.19
-p3      mirror_out     VT    1      297.6       29.76   10.00   12.0   2.1777      10.26
-ma      pair           VT    1      857.4       107.18  8.00    18.9   3.6966      29.55
-mb      pair           VT    1      857.4       107.18  8.00    18.9   3.6966      29.55
-na      load           VT    1      105.7       6.61    16.00   19.2   1.2979      3.64
-nb      load           VT    1      105.7       6.61    16.00   19.2   1.2979      3.64
-q1      q1             IS    1      11.6                               0.5555      0.67
-q2      q2             IS    8      92.5                               0.1964      0.08
-q3      q3             IS    1      11.6                               0.0543      0.01
-r1      r1             body  6      152.3       1.41    18.00          0.8478      1.55
-r1      r1             head  6                                         0.5785      0.72
-r2      r2             body  52     1319.8      1.41    18.00          0.2291      0.11
-r2      r2             head  52                                        0.1563      0.05
-rs4     r2             body  16     142.1       1.41    6.30           0.0771      0.01
-rs4     r2             head  16                                        0.0867      0.02
-rsh     rs             body  16     3360.0      0.35    600.00         0.0117      0.00
-rsh     rs             head  16                                        0.0011      0.00
-rd1     rd1            body  4      84.0        0.35    60.00          0.0104      0.00
-rd1     rd1            head  4                                         0.0029      0.00
-rd2     rd2            body  4      84.0        0.35    60.00          0.0320      0.00
+p0      mirror_master  VT    1      161.2       20.15   8.00    11.3   0.0000      0.00
+p1      mirror_q1      VT    1      161.2       20.15   8.00    11.3   1.4313      4.43
+p2      mirror_q2      VT    1      496.4       40.03   12.40   12.3   2.5116      13.64
+p3      mirror_out     VT    1      335.2       32.86   10.20   12.3   2.0639      9.21
+ma      pair           VT    1      965.8       120.72  8.00    19.0   3.5034      26.54
+mb      pair           VT    1      965.8       120.72  8.00    19.0   3.5034      26.54
+na      load           VT    1      297.6       14.88   20.00   21.0   1.9448      8.18
+nb      load           VT    1      297.6       14.88   20.00   21.0   1.9448      8.18
+q1      q1             IS    1      11.6                               0.5587      0.68
+q2      q2             IS    8      92.5                               0.1975      0.08
+q3      q3             IS    1      11.6                               0.0542      0.01
+r1      r1             body  6      152.3       1.41    18.00          0.8528      1.57
+r1      r1             head  6                                         0.5819      0.73
+r2      r2             body  52     1319.8      1.41    18.00          0.2275      0.11
+r2      r2             head  52                                        0.1552      0.05
+r2t     r2             body  1      11.3        1.41    8.00           0.0214      0.00
+r2t     r2             head  1                                         0.0215      0.00
+rs4     r2             body  16     142.1       1.41    6.30           0.0765      0.01
+rs4     r2             head  16                                        0.0861      0.02
+rsh     rs             body  16     3136.0      0.35    560.00         0.0131      0.00
+rsh     rs             head  16                                        0.0012      0.00
+rd1     rd1            body  4      84.0        0.35    60.00          0.0105      0.00
+rd1     rd1            head  4                                         0.0030      0.00
+rd2     rd2            body  4      84.0        0.35    60.00          0.0322      0.00
 rd2     rd2            head  4                                         0.0091      0.00
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
 
-The fixed terms (resistors and pnps) give 1.22 mV, the total is 6.80 mV, and
-3 sigma is 1.70%. The sized devices take 2951 um2 of gate, P0 included. The
-operating point behind the table is I = 2.03 uA, R1 = 26.5 kOhm,
-R2 = 257.7 kOhm at mid code, Rs = 9.57 MOhm, K = 0.535 V and an offset gain
-of 9.94.
+The fixed terms (resistors and pnps) give 1.23 mV, the total is 6.80 mV, and
+3 sigma is 1.70%. The sized devices take 3681 um2 of gate, P0 included; with
+the tables' gm/ID at those sizes, 3 sigma is 1.73%. The operating point behind
+the table is I = 2.03 uA, R1 = 26.5 kOhm, R2 = 259.8 kOhm at mid code,
+Rs = 8.93 MOhm, K = 0.538 V and an offset gain of 10.0.
 
-What the run shows
-------------------
+The sizes in the netlist
+------------------------
 
-- The sizes now in the netlist give 2.02% (``python3 -m samref.budget
-  --check``), which misses the 1.7% target and the specification's 2%. The
-  load, at gm/ID 18.9 rather than 8, adds 3.4 mV a device.
-- A design gm/ID of 8 for the load needs L = 55 um at its budget area. That
-  is beyond the kit's longest bin of 20.2 um, so one device cannot do it. A
-  single load at 0.25 uA and L up to 20 um runs in weak inversion, near
-  gm/ID 19 to 21.
-- With L from the budget file, W = area / L gives P1, P2 and P3 different W/L
-  and so wrong current ratios. Evaluated at the tables' gm/ID, those W and L
-  give 2.0%, mostly because of the load. The run also lists design sizes,
-  which keep every device at its design gm/ID and give every mirror output
-  W/L = 3.0. It cannot evaluate them while the load's L lies beyond the
-  tables.
-- A check run of the budget file with P0 and P1 at 26/8, P2 at 40.3/12.4,
-  P3 at 33.15/10.2 (all W/L = 3.25), the pair at 126/8 and the load at
-  16.5/20 gives 1.69% with 3930 um2 of gate.
+``python3 -m samref.budget --check`` (``make budget-check``) evaluates the
+sizes of the budget file, which are those of the netlist: P0 and P1 at 26/8,
+P2 at 40.3/12.4, P3 at 33.15/10.2 (all W/L = 3.25, so that the current ratios
+hold), the pair at 126/8 and the load at 16.5/20. It gives 1.699% against the
+1.70% target, with 3930 um2 of gate, 7% more than the split above. The
+difference comes from the equal W/L of the mirror outputs and from the load's
+L, held at 20 um. The 100-sample mismatch run of the vref bench at tt gives a
+sigma/mean of 0.00577 for these sizes, a 3 sigma of 1.73%.
 
 Not in the budget
 -----------------
