@@ -29,6 +29,7 @@ test:
 # netlists are typed out again from their scripts and every configuration is run.
 check: test
 	$(MAKE) --always-make netlists PYTHON=$(PYTHON)
+	@echo "Open items, signoff/pending:"; cat signoff/pending
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Every bench at every corner, without mismatch (a longer run than CI's rows)
