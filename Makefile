@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = vref startup tc psrr loop trim latch
+BENCHES = vref startup tc psrr loop trim latch op
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 

@@ -12,6 +12,10 @@ rt0 0 trim0 1k
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 
+* The default reltol of 1e-3 lets VREF wander by up to 0.4 mV between points of
+* the sweep, which the box method reads as TC: the solver is held tighter.
+.options reltol=1e-6
+
 * The core has a second, zero-current solution; start the sweep in the running one.
 .nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
 

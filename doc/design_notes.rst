@@ -26,7 +26,7 @@ Fix
 -----------------------------------
 
 What failed
-  A 0.3 uA tail, tried to shrink Cc, raised the box TC at tt to 31 ppm/C.
+  A 0.3 uA tail, tried in place of 0.5 uA, raised the box TC at tt to 31 ppm/C.
 
 Cause
   Not analysed further; the step back was the quicker fix.
@@ -39,13 +39,12 @@ Fix
 ------------------------------------------------------
 
 What failed
-  The start-up's pull-up, one pfet_01v8 of W = 0.42 and L = 20, drew a current
-  that rose as its VSD fell at ss above 85 C, and the start-up current left on
-  was wrong.
+  The start-up's pull-up, one pfet_01v8 of W = 0.42 and L = 20, misbehaved at
+  ss above 85 C. The failing run's figures were not kept.
 
 Cause
-  The kit's bin for W = 0.42, L = 20 has a negative PCLM at ss; its output
-  conductance changes sign above about 85 C.
+  The kit's bin for W = 0.42, L = 20 has a negative PCLM at ss, which gives a
+  wrong output conductance above about 85 C.
 
 Fix
   Eight devices in series at L = 15, a bin without the fault, giving the same
@@ -122,8 +121,9 @@ What failed
   149 kHz.
 
 Cause
-  The larger load gates moved the NMOS mirror's pole-zero doublet down, and the
-  wider N0 raised the second stage's gain and so the crossover.
+  Read from the sizes, not isolated in a run: the larger load gates move the
+  NMOS mirror's pole-zero doublet down, and the wider N0 raises the second
+  stage's gain and so the crossover.
 
 Fix
   Cc from 64 x 64 um to 76 x 76 um of MIM (about 8.2 to 11.6 pF). The loop bench
@@ -144,5 +144,54 @@ Cause
 Fix
   ``python3 -m samref.tcnull`` with a tuning piece at the end of R2 and two
   shunt lengths found the null at 52 units plus 8 um, with the shunt units at
-  560 um: 1.2002 V and 22.2 ppm/C in its sweep. The tc bench then gives 24.7,
-  22.9 and 23.7 ppm/C at tt, slow_cold and fast_hot.
+  560 um: 1.2002 V and 22.2 ppm/C in its sweep. The bench figures of this
+  note were taken before the solver fix of note 10 and carry its error.
+
+10. Solver noise read as temperature coefficient
+------------------------------------------------
+
+What failed
+  The tc bench gave 24.7 ppm/C at tt while the TC null sweep, on the same
+  circuit, gave 22.2. The bench's curve had steps of 0.3 to 0.4 mV between
+  neighbouring temperatures near 27 C.
+
+Cause
+  The DC sweep ran at ngspice's default reltol of 1e-3, which lets each point
+  stop up to about 1 mV from the solution at 1.2 V. The box method takes the
+  largest and smallest values, so the scatter adds to the TC.
+
+Fix
+  reltol 1e-6 in the tc bench and in the sweep deck of samref.tcnull. The curve
+  is now smooth and the bench gives 22.2, 22.9 and 23.7 ppm/C at tt, slow_cold
+  and fast_hot. The vref and trim benches, rerun at 1e-6, gave the same figures
+  to the printed digits.
+
+11. The start-up row passed a core in the wrong state
+-----------------------------------------------------
+
+What failed
+  With the start-up fault planted (the sense gate on VSS), VREF settled at
+  1.77 V with 60 uA of supply current, and the start-up bench still gave a
+  settle time of 2.3 us, inside the limit.
+
+Cause
+  The settle time is measured against the run's own final value, whatever it
+  is.
+
+Fix
+  The start-up bench's final VREF is now held to 1.176 to 1.224 V by the project
+  row startup_final at every corner.
+
+12. The TC null sweep failed from make
+--------------------------------------
+
+What failed
+  ``make tcnull`` stopped at its first point: ngspice could not find the cells
+  file.
+
+Cause
+  The sweep deck named its files by the work folder as given, build/tcnull,
+  while ngspice ran inside that folder.
+
+Fix
+  The work folder is made absolute before the decks are written.

@@ -33,7 +33,7 @@ First review of the plan
        by a shunt to VSS (second review, case 1): VREF is VBG, and the shunt
        scales the null to 1.200 V. The sweep puts the null at 52 units plus an
        8 um piece with 560 um shunt units: 1.2002 V, 22.2 ppm/C.
-     - tc_mid_code at every corner (24.7, 22.9, 23.7 ppm/C in the corners
+     - tc_mid_code at every corner (22.2, 22.9, 23.7 ppm/C in the corners
        run); the TC null sweep.
    * - 2. The untrimmed budget did not close: per-device terms, P2 in two
        terms, and the res_high_po heads were missing.
@@ -144,3 +144,35 @@ Met in simulation
      - serious
      - Cc raised to 76 x 76 um (design note 8).
      - phase_margin at every corner (69.9, 75.4, 63.7 degrees).
+
+Met in a reading of the benches
+-------------------------------
+
+The decks in benches/, the netlists in spice/ and the measurement code in
+samref/figures.py, samref/measure.py and samref/tcnull.py were read once more
+for figures that their runs could not give. samref/budget.py and
+samref/gmid.py were not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 37 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The tc bench's DC sweep ran at the default reltol of 1e-3, and VREF
+       wandered by up to 0.4 mV between points. The box method read that as
+       TC: 24.7 ppm/C at tt against 22.2 from the same circuit solved tighter.
+     - serious (a measurement error; it made the figure worse, not better)
+     - reltol 1e-6 in the tc bench and in the TC null sweep (design note 10).
+       The transient benches were rerun at 1e-6 and gave the same figures to
+       the printed digits, so they keep the default.
+     - tc_mid_code at every corner.
+   * - startup_time compares VREF with its own final value, so a core that
+       settles in a wrong state passes it: with the start-up fault planted,
+       the start-up bench gave 2.3 us while VREF sat at 1.77 V.
+     - serious
+     - Project row startup_final holds the start-up run's final VREF to
+       1.176 to 1.224 V at every corner.
+     - startup_final (1.2002, 1.1947, 1.1979 V in the corners run).

@@ -11,31 +11,7 @@ import os
 import pathlib
 import sys
 
-from samref.measure import box_tc_ppm, interpolate
-
-
-def read_columns(path, vectors, complex_values=False):
-    """Vectors of an ngspice wrdata file: the scale, then one list a vector."""
-    width = 3 if complex_values else 2
-    scale, columns = [], [[] for _ in range(vectors)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != width * vectors:
-                raise ValueError(f"{path}:{number}: expected {width * vectors} columns, got {len(fields)}")
-            values = [float(field) for field in fields]
-            for number_of_value in values:
-                if not math.isfinite(number_of_value):
-                    raise ValueError(f"{path}:{number}: value is not a number")
-            scale.append(values[0])
-            for index in range(vectors):
-                chunk = values[index * width:(index + 1) * width]
-                columns[index].append(complex(chunk[1], chunk[2]) if complex_values else chunk[1])
-    if len(scale) < 2:
-        raise ValueError(f"{path}: fewer than two points")
-    return scale, columns
+from samref.measure import box_tc_ppm, interpolate, read_columns
 
 
 # TEMPERATURE COEFFICIENT

@@ -9,7 +9,7 @@ import pathlib
 import subprocess
 import sys
 
-from samref.measure import box_tc_ppm, interpolate, read_wrdata
+from samref.measure import box_tc_ppm, interpolate, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GENERATOR = importlib.util.spec_from_file_location("samref_res", ROOT / "spice" / "samref_res.py")
@@ -45,7 +45,7 @@ def run_point(work, r2_units, tune_l, shunt_l):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise RuntimeError(f"ngspice failed in {folder}")
-    temps, vref = read_wrdata(folder / "vref.txt")
+    temps, (vref,) = read_columns(folder / "vref.txt", 1)
     return {"r2_units": r2_units, "tune_l_um": tune_l, "shunt_l_um": shunt_l,
             "vref_27c_v": interpolate(temps, vref, 27.0),
             "tc_ppm": box_tc_ppm(temps, vref)}
@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--output", default="build/tcnull/tcnull.csv")
     args = parser.parse_args(argv)
 
-    work = pathlib.Path(args.work)
+    work = pathlib.Path(args.work).resolve()
     points = [(units, tune, shunt) for units in args.units for tune in args.tune_l
               for shunt in args.shunt_l]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

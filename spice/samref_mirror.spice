@@ -1,8 +1,9 @@
 * Core PMOS mirror: master P0 and outputs P1 (Q1), P2 (R1 and Q2), P3 (R2 and Q3)
 .subckt samref_mirror vdd vg d1 d2 d3
 
-* All four at W/L = 3.25, gm/ID about 12 at 2 uA, so VDSAT stays near 0.15 V
-* with 0.37 V across P3 at code 31 and 1.62 V. Gate areas 208, 208, 500 and
+* All four at W/L = 3.25, gm/ID about 12 at 2 uA: P3's VDSAT is 0.10, 0.13 and
+* 0.18 V at slow_cold, tt and fast_hot (op bench, mid code), under
+* the 0.37 V left across P3 at code 31 and 1.62 V. Gate areas 208, 208, 500 and
 * 338 um2, near the error budget's minimum-area split (doc/budget.rst): P2
 * carries the largest share because its error enters both the PTAT and the
 * VBG terms.

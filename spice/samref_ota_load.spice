@@ -7,13 +7,15 @@
 xna da da vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=20 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
 xnb out da vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=20 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
 
-* N0 carries the 2 uA of P0. W/L = 6.6 keeps VGS, and so OUT, low enough
-* that the tail source stays saturated at 125 C (at W/L = 1 VREF drooped
-* 25 mV); its gm over P0's sets the second stage's gain.
+* N0 carries the 2 uA of P0. W/L = 6.6 keeps VGS, and so OUT, low: at
+* fast_hot OUT sits at 0.50 V, 0.17 V under the tail node, and the output-side
+* pair device keeps 0.17 V against a VDSAT of 0.07 V (op bench).
+* Its gm over P0's sets the second stage's gain.
 xn0 vg out vss vss sky130_fd_pr__nfet_01v8 w=26.4 l=4 nf=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
 
-* Dominant pole at OUT, about 11.6 pF: crossover 76 kHz at tt and 112 kHz at
-* fast_hot, a decade under the mirror and load poles, for 64 degrees of margin
-* there. MIM so that its value holds while OUT moves over corners
+* Dominant pole at OUT: 11.6 pF at tt, 10.3 to 13.0 pF over the cap corners
+* (op bench). The loop bench gives crossovers of 76 kHz at tt
+* and 112 kHz at fast_hot, with 63.7 degrees there. MIM, so that its value does
+* not move with the voltage on OUT
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 .ends samref_ota_load

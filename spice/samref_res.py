@@ -60,7 +60,7 @@ def netlist(p):
         *chain("rd1", "d1", "a", p["drain_units"], DRAIN),
         *chain("rd2", "d2", "b", p["drain_units"], DRAIN),
         "",
-        "* Shunt Rs from VBG, about 35 times R2, scales the null to 1.200 V",
+        "* Shunt Rs from VBG, about 34 times R2, scales the null to 1.200 V",
         *chain("rsh", "vbg", "vss", p["shunt_units"], {"w": SHUNT["w"], "l": p["shunt_l"]}),
         ".ends samref_res",
     ]

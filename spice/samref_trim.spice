@@ -3,7 +3,8 @@
 
 * Switch k is 2^-k times as wide as the LSB switch, so that its on resistance
 * scales with its segment and the code stays linear. The LSB switch at 128 um
-* stays under 5% of an LSB at slow_cold with the well on VDD.
+* is 58 to 62 Ohm over the corners (op bench), under 5% of its segment (about
+* 1.7 kOhm by the card's sheet and head resistance), with the well on VDD.
 xs4 vbg trim4 t4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs3 t4 trim3 t3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xs2 t3 trim2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from samref import figures, loopcut
-from samref.measure import box_tc_ppm, interpolate, read_wrdata
+from samref.measure import box_tc_ppm, interpolate, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -172,7 +172,7 @@ def test_trim_figures_show_a_falling_code():
 # FILES
 
 def test_read_columns_of_a_written_case():
-    freqs, (first, second) = figures.read_columns(CASES / "wrdata_complex.txt", 2, True)
+    freqs, (first, second) = read_columns(CASES / "wrdata_complex.txt", 2, True)
     assert freqs == [10.0, 100.0]
     assert first[1] == complex(0.5, -0.25)
     assert second[0] == complex(3.0, 0.0)
@@ -181,14 +181,14 @@ def test_read_columns_of_a_written_case():
 @pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_text.txt", "wrdata_nan.txt"])
 def test_read_columns_refuses_garbled_files(name):
     with pytest.raises(ValueError):
-        figures.read_columns(CASES / name, 1)
+        read_columns(CASES / name, 1)
 
 
-def test_read_wrdata_refuses_an_empty_file(tmp_path):
+def test_read_columns_refuses_an_empty_file(tmp_path):
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     with pytest.raises(ValueError):
-        read_wrdata(empty)
+        read_columns(empty, 1)
 
 
 def test_command_fails_without_its_file(tmp_path):

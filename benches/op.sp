@@ -1,0 +1,49 @@
+SAMREF operating point and block figures behind the size comments
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+* WHOLE CIRCUIT AT MID CODE
+vsup vdd 0 {vdd}
+rt4 vdd trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+.nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
+
+* OTA BIAS ALONE, OUT DRIVEN HIGH
+* The tail current that Rb allows when OUT is pulled to 1.5 V, tail node at 1 V.
+vouth outh 0 1.5
+vtail tailh 0 1.0
+xbias vdd outh tailh 0 samref_bias
+
+* COMPENSATION CARD ALONE
+* The MIM card at Cc's size, read from its current at 100 kHz.
+vcc cctop 0 dc 0 ac 1
+xcc cctop 0 sky130_fd_pr__cap_mim_m3_1 w=76 l=76
+
+.control
+set num_threads=1
+op
+let vref_v = v(vref)
+if vref_v < 1.0
+  echo op bench: the core is not running at its operating point
+  quit 1
+end
+let out_v = v(xdut.out)
+let tail_v = v(xdut.t)
+let p3_vdsat_v = @m.xdut.xmirror.xp3.msky130_fd_pr__pfet_01v8[vdsat]
+* Mb, the output-side pair device, has OUT on its drain: its VSD is tail_v - out_v
+let mb_vsd_v = tail_v - out_v
+let mb_vdsat_v = abs(@m.xdut.xota.xpair.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let p4_vsd_v = v(vdd) - tail_v
+let lsb_switch_ohm = 1/@m.xdut.xtrim.xs0.msky130_fd_pr__pfet_01v8_lvt[gds]
+let tail_cap_ua = i(vtail)*1e6
+print vref_v out_v tail_v p3_vdsat_v mb_vsd_v mb_vdsat_v p4_vsd_v lsb_switch_ohm tail_cap_ua
+ac lin 1 100k 100k
+let cc_pf = abs(i(vcc))/(2*pi*1e5)*1e12
+print cc_pf
+.endc
+.end

@@ -60,13 +60,14 @@ capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors,
 | VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.73 | | | mismatch, schematic (sigma/mean 0.00577 of 100 samples) |
 | untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.699 | | | budget (error budget of the netlist sizes) |
-| box TC at mid code (ppm/C) | at most 80 | 24.7 | 22.9 | 23.7 | corners, schematic |
+| box TC at mid code (ppm/C) | at most 80 | 22.2 | 22.9 | 23.7 | corners, schematic |
 | PSRR at 1 kHz, 2 pF (dB) | at least 45 | 53.4 | 48.7 | 51.1 | corners, schematic |
 | loop phase margin (degrees) | at least 55 | 69.9 | 75.4 | 63.7 | corners, schematic |
 | loop crossover (kHz) | | 76 | 48 | 112 | corners, schematic |
 | DC loop gain (dB) | | 49.7 | 48.4 | 40.1 | corners, schematic |
 | start-up, settled within 1% after the ramp (us) | at most 50 | 14.8 | 35.0 | 7.1 | corners, schematic |
 | supply current (uA) | at most 30 at tt | 9.44 | 6.65 | 13.82 | corners, schematic |
+| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
 | start-up current left on (uA) | at most 0.3 | 0.090 | 0.051 | 0.135 | corners, schematic |
 | trim span at 27 C (%) | at least 7.75 | 7.92 | 7.85 | 7.98 | corners, schematic |
 | largest trim step at 27 C (%) | at most 0.3 | 0.267 | 0.266 | 0.269 | corners, schematic |
@@ -74,9 +75,12 @@ capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors,
 | VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
 | 3 sigma after trim; trimmed TC | 0.25%; 35 ppm/C (stretch) | not built | | | the error model is not built yet |
 
-The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 and the shunt and finds
-the lowest box TC at 52 units of R2 plus an 8 um piece, with 560 um shunt units:
-1.2002 V and 22.2 ppm/C at tt in its own sweep.
+The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 at tt with the shunt
+units at 560 um and finds the lowest box TC at 52 units of R2 plus an 8 um
+piece: 1.2002 V and 22.2 ppm/C. The op bench (`benches/op.sp`, run in the
+corners run) prints the operating point and the block figures that the size
+comments in spice/ quote: headroom, the LSB switch's resistance, the tail
+current that Rb allows, and Cc.
 
 What is not built or run yet stands in signoff/pending, which `signoff run`
 prints: the error model and its rows, the trim-search sequencer, the layouts of
@@ -105,7 +109,7 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 
 - spice/: one leaf block a file, and the two parents.
 - benches/: ngspice decks, one per bench (vref, startup, tc, psrr, loop, trim,
-  latch); benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`.
+  latch, op); benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`.
 - samref/: the figures' measurements, the gm/ID table generator, the error
   budget (doc/budget.rst) and the TC null sweep.
 - signoff/: samref.toml, the copy of the locked limits, and pending.
