@@ -1,17 +1,23 @@
-# SAMREF: benches, generated netlists, sizing runs and the project's checks.
+# SAMREF: benches, generated netlists, layouts, sizing runs and the project's checks.
 # `make` runs every bench at the typical corner and prints its figures;
 # `make check` passes the tests (pytest, then signoff run on each configuration).
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = vref startup tc psrr loop trim latch op
+BENCHES = vref startup supply tc psrr loop trim latch
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS = samref_pnp samref_ota_pair samref_mirror
+LAYOUTS = $(CELLS:%=build/layout/%.gds)
 JOBS ?= 4
 
-.PHONY: all netlists test check tcnull budget budget-check gmid corners mc clean
+# Crossings of the specification's ranges (benches/crossings.toml)
+CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-all: netlists
+.PHONY: all netlists layout views test check tcnull budget budget-check gmid corners mc crossings clean
+
+all: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+	$(SIGNOFF) sim signoff/samref.toml op --corner tt --schematic --out build/op
 
 # Typed-out netlists, each from the script committed beside it
 netlists: spice/samref_res.spice benches/samref_loop.spice
@@ -22,27 +28,43 @@ spice/samref_res.spice: spice/samref_res.py
 benches/samref_loop.spice: samref/loopcut.py spice/samref.spice
 	$(PYTHON) -m samref.loopcut
 
+# The drawn blocks, and their PNG views in doc/
+layout: $(LAYOUTS)
+
+$(LAYOUTS): layout/samref_layout.py
+	$(PYTHON) layout/samref_layout.py --out build/layout
+
+views: layout
+	$(PYTHON) layout/views.py --layouts build/layout --out doc
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # The tests first, so that the drift tests read the committed netlists; then the
-# netlists are typed out again from their scripts and every configuration is run.
+# netlists are typed out again from their scripts, the layouts drawn, and every
+# configuration is run.
 check: test
-	$(MAKE) --always-make netlists PYTHON=$(PYTHON)
+	$(MAKE) --always-make netlists layout PYTHON=$(PYTHON)
 	@echo "Open items, signoff/pending:"; cat signoff/pending
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Every bench at every corner, without mismatch (a longer run than CI's rows)
-corners: netlists
+corners: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/corners
 
+# Each bench once at the crossings, at codes 0, 16 and 31 where the code bears on the figure
+crossings: netlists layout
+	$(SIGNOFF) sim benches/crossings.toml vref startup supply tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid
+	$(SIGNOFF) sim benches/crossings.toml psrr loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/codes
+	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim
+
 # The 100-sample mismatch run of the vref bench alone
-mc: netlists
+mc: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml vref --corner tt --samples 100 -j $(JOBS) --out build/mc
 
 # Sizing runs: the R2 sweep for the TC null, the error budget and the gm/ID tables
 tcnull:
-	$(PYTHON) -m samref.tcnull --units 51 52 53 --tune-l 0 4 8 12 --jobs $(JOBS) --work build/tcnull --output build/tcnull/tcnull.csv
+	$(PYTHON) -m samref.tcnull --units 52 --tune-l 9 10 11 12 --shunt-l 620 640 660 --jobs $(JOBS) --work build/tcnull --output build/tcnull/tcnull.csv
 
 budget:
 	$(PYTHON) -m samref.budget

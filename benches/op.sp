@@ -34,7 +34,7 @@ if vref_v < 1.0
 end
 let out_v = v(xdut.out)
 let tail_v = v(xdut.t)
-let p3_vdsat_v = @m.xdut.xmirror.xp3.msky130_fd_pr__pfet_01v8[vdsat]
+let p3_vdsat_v = @m.xdut.xmirror.xp3a.msky130_fd_pr__pfet_01v8[vdsat]
 * Mb, the output-side pair device, has OUT on its drain: its VSD is tail_v - out_v
 let mb_vsd_v = tail_v - out_v
 let mb_vdsat_v = abs(@m.xdut.xota.xpair.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])

@@ -170,11 +170,16 @@ def parse_device(entry, index):
         device.l_um = number(entry, "l_um", where)
         device.gm_over_id = number(entry, "gm_over_id", where)
         device.drain_current_a = number(entry, "drain_current_a", where)
+        # Parallel units of one W and L, each with its own VT draw
+        units = number(entry, "units", where) if "units" in entry else 1
+        if units != int(units):
+            raise BudgetError(f"{where}: units = {units} is not a whole number")
+        device.count = int(units)
         if role == "load":
             device.pair = text(entry, "pair", where)
         if role == "mirror_master":
             device.matched_to = text(entry, "matched_to", where)
-        device.area_um2 = device.w_um * device.l_um
+        device.area_um2 = device.w_um * device.l_um * device.count
         return device
     count = number(entry, "count", where)
     if count != int(count):
@@ -405,7 +410,7 @@ def load_tables(config, data_dir):
 
 
 def table_gm_over_id(tables, device):
-    density = device.drain_current_a * device.l_um / device.w_um
+    density = device.drain_current_a * device.l_um / (device.w_um * device.count)
     return tables[device.kind].gm_over_id(device.l_um, density)[0]
 
 
@@ -466,7 +471,7 @@ def evaluate(config, coefficients, tables, check=False):
         for device in config.devices:
             if device.is_mos:
                 device.area_um2 = areas[device.matched_to or device.name]
-                device.w_um = device.area_um2 / device.l_um
+                device.w_um = device.area_um2 / (device.l_um * device.count)
 
     for row in free:
         row.sigma_v = abs(row.sensitivity) * row.coefficient / math.sqrt(row.device.area_um2)
@@ -494,8 +499,9 @@ def evaluate_sizes(config, sizes, coefficients, tables):
     trial = copy.deepcopy(config)
     for device in trial.devices:
         if device.name in sizes:
-            device.w_um, device.l_um = sizes[device.name][:2]
-            device.area_um2 = device.w_um * device.l_um
+            width, device.l_um = sizes[device.name][:2]
+            device.w_um = width / device.count
+            device.area_um2 = width * device.l_um
     return evaluate(trial, coefficients, tables, check=True).three_sigma
 
 

@@ -2,10 +2,12 @@
 .subckt samref vdd vss vref trim4 trim3 trim2 trim1 trim0
 xmirror vdd vg d1 d2 vref samref_mirror
 xpnp a e2 e3 vss samref_pnp
-xres d1 a d2 b e2 vref t4 t3 t2 t1 t0 e3 vss samref_res
+xres d1 a d2 b e2 vref t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 vss samref_res
 xtrim vdd vref t4 t3 t2 t1 t0 trim4 trim3 trim2 trim1 trim0 samref_trim
+xtrima vdd d1 ta4 ta3 ta2 ta1 ta0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
+xtrimb vdd d2 tb4 tb3 tb2 tb1 tb0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
 xota t a b out vg vss samref_ota
 xbias vdd out t vss samref_bias
 xstart vdd out vss samref_startup
-xwires vg a b out t vref e2 d1 d2 vss samref_wires
+xwires a b out vref d1 d2 vss samref_wires
 .ends samref

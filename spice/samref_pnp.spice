@@ -1,7 +1,7 @@
-* Bandgap pnp array: Q1, eight Q2 units, Q3 and a ring of dummies
+* Bandgap pnp array: Q1, eight Q2 units, Q3 and dummies in the outer ring
 .subckt samref_pnp e1 e2 e3 vss
 
-* Q1 sits in the centre of the 3 by 3 grid
+* Q1 sits in the centre of the 5 by 5 grid
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Q2, eight separate units around Q1 so that each draws its own IS mismatch
@@ -18,7 +18,7 @@ xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * DUMMY RING
-* Sixteen units around the grid with emitter, base and collector on VSS.
+* Fifteen units in the outer ring beside Q3, with emitter, base and collector on VSS.
 xd01 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd02 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd03 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -34,5 +34,4 @@ xd12 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
-xd16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 .ends samref_pnp

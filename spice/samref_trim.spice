@@ -1,13 +1,13 @@
-* Trim switches across the R2 segments; a bit at 0 closes its switch
-.subckt samref_trim vdd vbg t4 t3 t2 t1 t0 trim4 trim3 trim2 trim1 trim0
+* Trim switches across one string of binary segments; a bit at 0 closes its switch
+.subckt samref_trim vdd top t4 t3 t2 t1 t0 trim4 trim3 trim2 trim1 trim0 lsb_w=128
 
 * Switch k is 2^-k times as wide as the LSB switch, so that its on resistance
 * scales with its segment and the code stays linear. The LSB switch at 128 um
 * is 58 to 62 Ohm over the corners (op bench), under 5% of its segment (about
 * 1.7 kOhm by the card's sheet and head resistance), with the well on VDD.
-xs4 vbg trim4 t4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs3 t4 trim3 t3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs2 t3 trim2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xs1 t2 trim1 t1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xs0 t1 trim0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xs4 top trim4 t4 vdd sky130_fd_pr__pfet_01v8_lvt w={lsb_w/16} l=0.35 nf=1 ad={0.29*lsb_w/16} as={0.29*lsb_w/16} pd={2*(lsb_w/16+0.29)} ps={2*(lsb_w/16+0.29)}
+xs3 t4 trim3 t3 vdd sky130_fd_pr__pfet_01v8_lvt w={lsb_w/8} l=0.35 nf=1 ad={0.29*lsb_w/8} as={0.29*lsb_w/8} pd={2*(lsb_w/8+0.29)} ps={2*(lsb_w/8+0.29)}
+xs2 t3 trim2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w={lsb_w/4} l=0.35 nf=1 ad={0.29*lsb_w/4} as={0.29*lsb_w/4} pd={2*(lsb_w/4+0.29)} ps={2*(lsb_w/4+0.29)}
+xs1 t2 trim1 t1 vdd sky130_fd_pr__pfet_01v8_lvt w={lsb_w/2} l=0.35 nf=1 ad={0.29*lsb_w/2} as={0.29*lsb_w/2} pd={2*(lsb_w/2+0.29)} ps={2*(lsb_w/2+0.29)}
+xs0 t1 trim0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w={lsb_w} l=0.35 nf=1 ad={0.29*lsb_w/1} as={0.29*lsb_w/1} pd={2*(lsb_w/1+0.29)} ps={2*(lsb_w/1+0.29)}
 .ends samref_trim
