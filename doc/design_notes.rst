@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each design failure met on the way to the first whole circuit: what failed,
-its cause and its fix. Figures name the bench (``signoff sim`` on one bench
-and corner, on the schematic) or the script that gave them.
+Each design failure met on the way: what failed, its cause and its fix.
+Figures name the bench (``signoff sim`` on one bench and corner) or the script
+that gave them. Notes 1 to 12 are from the first whole circuit, on the
+schematic; from note 13 on, the pnp array, the OTA pair and the mirror were
+drawn, and a figure says whether it is extracted.
 
 1. VREF drooped at 125 C
 ------------------------
@@ -195,3 +197,182 @@ Cause
 
 Fix
   The work folder is made absolute before the decks are written.
+
+13. The unit mirror moved VREF
+------------------------------
+
+What failed
+  With P0 to P3 rebuilt as four 9.5/12 units each, the vref bench gave
+  1.1957 V at tt against 1.2002 V before, on the schematic.
+
+Cause
+  The composites run at W/L 3.17 instead of 3.25 and with a slightly different
+  output conductance, which shifts the branch currents.
+
+Fix
+  None needed in the mirror. The TC null was found again after the trim and
+  drain changes below (note 16).
+
+14. The segment copies slowed the trim settling
+-----------------------------------------------
+
+What failed
+  With copies of the trim segments in Rd1 and Rd2, switched by switches as
+  wide as R2's, the trim bench at fast_hot gave steps of 0.164 to 0.372%.
+  VREF swung from 1.06 to 1.31 V at each code change and was still moving by
+  0.5 to 1 mV at the end of the 10 us dwell.
+
+Cause
+  Charge injection of the copy switches into the drains of P1 and P2, which
+  are high-impedance nodes. It reaches A and B unequally and is integrated
+  on Cc, so the loop needs several microseconds to recover. A scratch run of
+  the same staircase scaled the A to B disturbance with the copy switch
+  width: 13.2 mV at full width, 2.6 mV at a quarter and 0.4 mV at a
+  sixteenth, and 0.1 mV with the copies held still.
+
+Fix
+  The copy switches are an eighth of R2's (LSB switch 16 um). Their larger on
+  resistance is binary-weighted like the segments, so it is taken into the
+  copy LSB, which is made longer. The drains then still step linearly with
+  VREF.
+
+15. Equal drain voltages were not the PSRR optimum
+--------------------------------------------------
+
+What failed
+  With the copies tuned so that the drains of P1 and P2 sat within 3 mV of
+  VREF at codes 0, 16 and 31, the psrr bench at ss, 125 C and 1.62 V gave
+  44.8 dB at code 31, on the schematic and extracted alike.
+
+Cause
+  The supply rejection rests on cancelling the output conductances of P1,
+  P2 and P3 through the loop. The three drive different impedances, so the
+  cancellation is not exactly at equal VSD, and it is sharp: 3 um more or
+  less of Rd body moved PSRR at code 31 by up to 10 dB.
+
+Fix
+  A sweep of the copy LSB length and the Rd body length at both hot
+  low-supply crossings, codes 0, 16 and 31 (copy 6.3 to 8.0 um, body 48 to
+  54 um, in a scratch copy of the project). The chosen copy LSB of 7.5 um,
+  later 7.45 um with the LSB, and body units of 52 um give 48.9 to 55.0 dB
+  over the corners and crossings.
+
+16. The TC null after the trim and drain changes
+------------------------------------------------
+
+What failed
+  After the mirror, trim and drain changes, R2 at 52 units plus 8 um gave
+  1.191 V and about 30 ppm/C in the TC null sweep.
+
+Cause
+  The shorter LSB takes resistance out of R2 at mid code, and the mirror
+  composites move the currents (note 13).
+
+Fix
+  ``make tcnull`` found the null at 52 units plus 11 um, with the shunt
+  units at 640 um: 1.2003 V and 22.0 ppm/C in the sweep, 1.2001 V and
+  22.2 ppm/C in the tc bench at tt with the blocks extracted.
+
+17. The pnp bases were left open
+--------------------------------
+
+What failed
+  LVS of the first pnp array found all 25 bases floating.
+
+Cause
+  The li1 frame that ties each base to its collector ring started at
+  0.635 um, the p-tap's inner edge, while the kit cell's collector li1 ring
+  ends at 0.625 um, so a 10 nm gap remained.
+
+Fix
+  The frames overlap both rings.
+
+18. Off-grid vertices in the pnp ground bar
+-------------------------------------------
+
+What failed
+  KLayout's deck flagged off-grid vertices (x.1b, ct.1_b) on mcon and met1 of
+  the pnp array.
+
+Cause
+  Coordinates such as 0.2375 um, off the 5 nm grid.
+
+Fix
+  Every coordinate of the bar on the grid.
+
+19. Tap distance in the pair halves
+-----------------------------------
+
+What failed
+  Magic's DRC gave LU.3 in 12 places on the first pair layout.
+
+Cause
+  The tap ran along one edge of each half, so the far end of the 31.5 um
+  fingers was 32 um from it, against 15 um.
+
+Fix
+  Taps down both sides of each half as well. The pitch of the halves grew to
+  21 um. A li1 piece of the side tap that stopped 0.04 um short of the top
+  tap (li.3) was joined at the same time.
+
+20. Unequal coupling of the pair's drain buses
+----------------------------------------------
+
+What failed
+  With the channel buses 1.2 um below the gate contacts, the extraction gave
+  2.2 fF from da to inb against 0.44 fF from db to ina.
+
+Cause
+  da is the top bus of the channel and runs closest to the gate drops.
+
+Fix
+  The buses moved to 2.0 um below the contacts: 1.33 against 0.43 fF. What
+  is left comes from the order of the buses. A mirror-symmetric wiring would
+  need a cross-coupled placement with a crossover.
+
+21. Unequal coupling of the mirror's drain buses
+------------------------------------------------
+
+What failed
+  In the first mirror layout the channel held vg, d1, d2 and d3 side by side,
+  and the extraction gave 14.3 fF from d1 to vg against 5.2 fF for d2 and
+  8.1 fF for d3, with 9.9 fF between d1 and d2.
+
+Cause
+  Neighbouring buses couple, and the outer buses have different neighbours.
+
+Fix
+  A vdd line between every pair of buses: 4.8, 5.6 and 5.2 fF to vg, and at
+  most 1.3 fF between outputs. The dummies' drains and gates were given the
+  same metal as the active units at the same time.
+
+22. The centroid figure was refused
+-----------------------------------
+
+What failed
+  signoff threw away the centroid bench's figure, because the command never
+  read $SIGNOFF_NETLIST, so its figure could not be taken as that of the
+  circuit under test.
+
+Cause
+  The first layout/centroids.py read only the GDS.
+
+Fix
+  It now also reads the netlist that signoff simulates and stops unless every
+  matched group holds the same devices there (count of pnp units, gate area
+  of MOS devices, within 1%) as in the GDS.
+
+23. The Q2 schematic fault was no longer seen
+---------------------------------------------
+
+What failed
+  With the pnp array simulated from its layout, the fault that wires one Q2
+  unit of the schematic as a dummy no longer failed vref_typical in the
+  whole-circuit run.
+
+Cause
+  The whole circuit no longer simulates the pnp schematic.
+
+Fix
+  The fault moved to the pnp's analog configuration, where LVS compares the
+  schematic with the drawing and fails it.

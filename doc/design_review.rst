@@ -3,9 +3,13 @@ Design review table
 
 The cases found in the plan before any circuit was designed ("Design review
 of the architecture plan", section Findings), the cases of a second reading of
-the plan, and the cases met in simulation. Each row gives the failing case, its
-severity, the fix or the reason for none, and the row or run that covers it.
-Figures name their run; all are from the schematic (no layout is drawn yet).
+the plan, the cases of the reviews of the first whole circuit and of the
+revised plan, and the cases met in simulation. Each row gives the failing
+case, its severity, the fix or the reason for none, and the row or run that
+covers it. Figures name their run. Rows of the first three tables were closed
+on the schematic before any block was drawn; the later rows say whether a
+figure comes from the schematic or with the pnp array, the OTA pair and the
+mirror extracted.
 
 Runs named below:
 
@@ -14,6 +18,10 @@ Runs named below:
 - *mismatch run*: ``make mc``, the vref bench at tt with 100 samples.
 - *TC null sweep*: ``python3 -m samref.tcnull`` (``make tcnull``).
 - *budget check*: ``python3 -m samref.budget --check``.
+- *crossings run*: ``make crossings``, each bench once at the eight crossings
+  of benches/crossings.toml (doc/crossings.rst).
+- *analog runs*: ``signoff run`` on signoff/samref_pnp.toml,
+  samref_ota_pair.toml and samref_mirror.toml.
 
 First review of the plan
 ------------------------
