@@ -10,6 +10,10 @@ CELLS = samref_pnp samref_ota_pair samref_mirror
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 JOBS ?= 4
 
+# A failed run must not hide behind tee
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
@@ -52,11 +56,17 @@ check: test
 corners: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/corners
 
-# Each bench once at the crossings, at codes 0, 16 and 31 where the code bears on the figure
+# Each bench once at the crossings, at codes 0, 16 and 31 where the code bears on
+# the figure. doc/crossings.rst is typed out from the logs, missed rows too, and
+# the target then fails if a row was missed.
 crossings: netlists layout
-	$(SIGNOFF) sim benches/crossings.toml vref startup supply tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid
-	$(SIGNOFF) sim benches/crossings.toml psrr loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/codes
-	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim
+	mkdir -p build/crossings
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml vref startup supply tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid | tee build/crossings/mid.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml psrr loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
+	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/trim.log -o doc/crossings.rst; \
+	exit $$status
 
 # The 100-sample mismatch run of the vref bench alone
 mc: netlists layout

@@ -16,7 +16,7 @@ cload vref 0 2p
 * START IN THE LATCHED STATE
 * OUT and the load diode high, VG near ground, VREF at the supply: the second
 * solution that a tail without a current limit holds.
-.ic v(xdut.out)=1.5 v(xdut.xota.da)=1.55 v(xdut.t)=1.7 v(xdut.vg)=0.08 v(vref)=1.6 v(xdut.a)=0.75 v(xdut.b)=0.82
+.ic v(xdut.out)=1.5 v(xdut.da)=1.55 v(xdut.t)=1.7 v(xdut.vg)=0.08 v(vref)=1.6 v(xdut.a)=0.75 v(xdut.b)=0.82
 
 .control
 set num_threads=1

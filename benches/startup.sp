@@ -1,10 +1,16 @@
-SAMREF start-up after a 10 us supply ramp
+SAMREF start-up after a supply ramp
 .include ../spice/samref_ota.spice
 .include ../spice/samref.spice
 
-vsup sup 0 pwl(0 0 10u {vdd})
+* SUPPLY
+* 10 us ramp unless the run sets another; the run lasts 140 us past its end
+.param ramp=10u
+.csparam stop={ramp+140u}
+vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 10
-vhi hi 0 pwl(0 0 10u {vdd})
+
+* TRIM PINS
+vhi hi 0 pwl(0 0 {ramp} {vdd})
 rt4 hi trim4 1k
 rt3 0 trim3 1k
 rt2 0 trim2 1k
@@ -17,7 +23,7 @@ cload vref 0 2p
 .control
 set num_threads=1
 save v(vref)
-tran 20n 150u uic
+tran 20n $&stop uic
 wrdata startup.txt v(vref)
 .endc
 .end

@@ -21,14 +21,22 @@ cload vref 0 2p
 
 .control
 set num_threads=1
-save v(vref) i(vsup) @m.xdut.xstart.xpu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8[id]
+save v(vref) i(vsup) @m.xdut.xstart.xpu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xstart.xcm.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xcp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xcf.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xdet.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xstart.xdis.msky130_fd_pr__nfet_01v8[id]
 tran 20n 200u
 meas tran vref_v avg v(vref) from=180u to=200u
 meas tran isup avg i(vsup) from=180u to=200u
 meas tran ipull avg @m.xdut.xstart.xpu1.msky130_fd_pr__pfet_01v8[id] from=180u to=200u
-meas tran iinject avg @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8[id] from=180u to=200u
+meas tran iinject avg @m.xdut.xstart.xni.msky130_fd_pr__nfet_01v8_lvt[id] from=180u to=200u
+meas tran icompare avg @m.xdut.xstart.xcm.msky130_fd_pr__pfet_01v8[id] from=180u to=200u
+meas tran icompare_out avg @m.xdut.xstart.xcp.msky130_fd_pr__pfet_01v8[id] from=180u to=200u
+meas tran iload_clamp avg @m.xdut.xstart.xcf.msky130_fd_pr__nfet_01v8[id] from=180u to=200u
+meas tran idetect avg @m.xdut.xstart.xdet.msky130_fd_pr__pfet_01v8_lvt[id] from=180u to=200u
+meas tran ireset avg @m.xdut.xstart.xdis.msky130_fd_pr__nfet_01v8[id] from=180u to=200u
 let idd_ua = -isup*1e6
-let startup_ua = (abs(ipull) + abs(iinject))*1e6
+let startup_ua = (abs(ipull) + abs(iinject) + abs(icompare) + abs(icompare_out) + abs(iload_clamp) + abs(idetect) + abs(ireset))*1e6
 print vref_v idd_ua startup_ua
 .endc
 .end

@@ -62,50 +62,56 @@ tables' value at that W and L.
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
 Device  Role           Part  Count  Area (um2)  W (um)  L (um)  gm/ID  Sigma (mV)  Share (%)
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
-p0      mirror_master  VT    1      161.2       20.15   8.00    11.3   0.0000      0.00
-p1      mirror_q1      VT    1      161.2       20.15   8.00    11.3   1.4313      4.43
-p2      mirror_q2      VT    1      496.4       40.03   12.40   12.3   2.5116      13.64
-p3      mirror_out     VT    1      335.2       32.86   10.20   12.3   2.0639      9.21
-ma      pair           VT    1      965.8       120.72  8.00    19.0   3.5034      26.54
-mb      pair           VT    1      965.8       120.72  8.00    19.0   3.5034      26.54
-na      load           VT    1      297.6       14.88   20.00   21.0   1.9448      8.18
-nb      load           VT    1      297.6       14.88   20.00   21.0   1.9448      8.18
-q1      q1             IS    1      11.6                               0.5587      0.68
-q2      q2             IS    8      92.5                               0.1975      0.08
-q3      q3             IS    1      11.6                               0.0542      0.01
-r1      r1             body  6      152.3       1.41    18.00          0.8528      1.57
-r1      r1             head  6                                         0.5819      0.73
-r2      r2             body  52     1319.8      1.41    18.00          0.2275      0.11
-r2      r2             head  52                                        0.1552      0.05
-r2t     r2             body  1      11.3        1.41    8.00           0.0214      0.00
-r2t     r2             head  1                                         0.0215      0.00
-rs4     r2             body  16     142.1       1.41    6.30           0.0765      0.01
-rs4     r2             head  16                                        0.0861      0.02
-rsh     rs             body  16     3136.0      0.35    560.00         0.0131      0.00
-rsh     rs             head  16                                        0.0012      0.00
-rd1     rd1            body  4      84.0        0.35    60.00          0.0105      0.00
+p0      mirror_master  VT    4      162.2       3.38    12.00   8.2    0.0000      0.00
+p1      mirror_q1      VT    4      162.2       3.38    12.00   8.2    1.4311      4.43
+p2      mirror_q2      VT    4      499.5       10.41   12.00   12.6   2.5113      13.64
+p3      mirror_out     VT    4      337.3       7.03    12.00   11.0   2.0637      9.21
+ma      pair           VT    1      971.8       121.48  8.00    19.0   3.5030      26.54
+mb      pair           VT    1      971.8       121.48  8.00    19.0   3.5030      26.54
+na      load           VT    1      299.5       14.97   20.00   21.0   1.9446      8.18
+nb      load           VT    1      299.5       14.97   20.00   21.0   1.9446      8.18
+q1      q1             IS    1      11.6                               0.5604      0.68
+q2      q2             IS    8      92.5                               0.1981      0.08
+q3      q3             IS    1      11.6                               0.0544      0.01
+r1      r1             body  6      152.3       1.41    18.00          0.8553      1.58
+r1      r1             head  6                                         0.5837      0.74
+r2      r2             body  52     1319.8      1.41    18.00          0.2304      0.11
+r2      r2             head  52                                        0.1572      0.05
+r2t     r2             body  1      15.5        1.41    11.00          0.0252      0.00
+r2t     r2             head  1                                         0.0218      0.00
+rs4     r2             body  16     137.4       1.41    6.09           0.0763      0.01
+rs4     r2             head  16                                        0.0872      0.02
+rsh     rs             body  16     3584.0      0.35    640.00         0.0108      0.00
+rsh     rs             head  16                                        0.0009      0.00
+rd1     rd1            body  4      72.8        0.35    52.00          0.0098      0.00
 rd1     rd1            head  4                                         0.0030      0.00
-rd2     rd2            body  4      84.0        0.35    60.00          0.0322      0.00
-rd2     rd2            head  4                                         0.0091      0.00
+rd1s    rd1            body  16     168.1       1.41    7.45           0.0009      0.00
+rd1s    rd1            head  16                                        0.0009      0.00
+rd2     rd2            body  4      72.8        0.35    52.00          0.0301      0.00
+rd2     rd2            head  4                                         0.0092      0.00
+rd2s    rd2            body  16     168.1       1.41    7.45           0.0027      0.00
+rd2s    rd2            head  16                                        0.0028      0.00
 ======  =============  ====  =====  ==========  ======  ======  =====  ==========  =========
 
 The fixed terms (resistors and pnps) give 1.23 mV, the total is 6.80 mV, and
-3 sigma is 1.70%. The sized devices take 3681 um2 of gate, P0 included; with
-the tables' gm/ID at those sizes, 3 sigma is 1.73%. The operating point behind
-the table is I = 2.03 uA, R1 = 26.5 kOhm, R2 = 259.8 kOhm at mid code,
-Rs = 8.93 MOhm, K = 0.538 V and an offset gain of 10.0.
+3 sigma is 1.70%. The sized devices take 3704 um2 of gate, P0 included; with
+the tables' gm/ID at those sizes, 3 sigma is 1.71%. The operating point behind
+the table is I = 2.03 uA, R1 = 26.5 kOhm, R2 = 259.7 kOhm at mid code,
+Rs = 10.2 MOhm, K = 0.539 V and an offset gain of 10.0. Count is the number of
+units, and W the width of one unit.
 
 The sizes in the netlist
 ------------------------
 
 ``python3 -m samref.budget --check`` (``make budget-check``) evaluates the
-sizes of the budget file, which are those of the netlist: P0 and P1 at 26/8,
-P2 at 40.3/12.4, P3 at 33.15/10.2 (all W/L = 3.25, so that the current ratios
-hold), the pair at 126/8 and the load at 16.5/20. It gives 1.699% against the
-1.70% target, with 3930 um2 of gate, 7% more than the split above. The
-difference comes from the equal W/L of the mirror outputs and from the load's
-L, held at 20 um. The 100-sample mismatch run of the vref bench at tt gives a
-sigma/mean of 0.00577 for these sizes, a 3 sigma of 1.73%.
+sizes of the budget file, which are those of the netlist: P0 to P3 each four
+parallel units of 9.5/12, so that they share one array, the pair at 126/8 and
+the load at 16.5/20. It gives 1.674% against the 1.70% target, with 4500 um2
+of gate, 21% more than the split above. The difference comes from the equal
+composites of the mirror, which give P1 more area than it needs, and from the
+load's L, held at 20 um. The 100-sample mismatch run of the vref bench at tt
+(``make mc``, with the pnp array, the pair and the mirror extracted) gives a
+sigma/mean of 0.00533 for these sizes, a 3 sigma of 1.60%.
 
 Not in the budget
 -----------------

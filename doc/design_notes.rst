@@ -376,3 +376,92 @@ Cause
 Fix
   The fault moved to the pnp's analog configuration, where LVS compares the
   schematic with the drawing and fails it.
+
+24. VREF overshot at start-up
+-----------------------------
+
+What failed
+  After a 10 us supply ramp the startup bench gave a VREF peak of 1.647,
+  1.506 and 1.372 V at tt, slow_cold and fast_hot, against the project row
+  startup_peak of 1.32 V (``signoff sim`` of the startup bench at the three
+  corners, before any change).
+
+Cause
+  The OTA's tail node charges late, so the load diode (DA) is still near
+  VSS when the core current crosses its target. The pair's b side then
+  drives OUT up for about 2 us after A and B are equal, VG undershoots by
+  70 mV at tt, and P3 overdrives VREF. A behavioural clamp from OUT into DA
+  in a scratch deck took the peaks to 1.214, 1.196 and 1.270 V, which
+  confirmed the cause.
+
+Fix
+  A load clamp in samref_startup keeps DA within about 70 mV under OUT: a
+  copy of N0 on OUT is compared with a copy of the load diode on DA at 8
+  times its W/L, and the comparator moves charge from OUT into DA. The
+  injector is lvt, so that it lifts OUT to the release point at ss and
+  -40 C. Widening the sense copy instead only traded speed against
+  overshoot (1.501 V at tt with it as wide as N0, and 62 us to settle at
+  slow_cold). With the kick and the reset of notes 25 and 26 the corners
+  run gives peaks of 1.218, 1.199 and 1.257 V.
+
+25. VREF overshoots after a dip to half the supply (open)
+---------------------------------------------------------
+
+What failed
+  The supply bench dips VDD to half the supply and to 0 V (1 us edges,
+  10 us held). After the dip to half, VREF peaked at 1.701, 1.255 and
+  1.903 V at tt, slow_cold and fast_hot, against the project row
+  supply_peak of 1.32 V. The load clamp of note 24 did not change these
+  figures.
+
+Cause
+  At half the supply P0 cannot carry N0's current, so VG collapses to VSS
+  while the loop winds OUT up by a few tens of millivolts. N0 runs in weak
+  inversion, so on return that is several times its current, and the core
+  passes through its high-current state until the OTA has slewed OUT back,
+  3 to 4 us with up to 40 uA in the core.
+
+Fix
+  First, an lvt PMOS from OUT to VSS with its gate on VG cut the peaks to
+  1.248, 1.197 and 1.306 V, but at ff, 125 C and 1.62 V OUT sits only
+  0.08 V under VG and the device leaked 35 nA into OUT: PSRR at code 31
+  fell to 1.7 dB there and the TC at slow_cold rose to 35.5 ppm/C, so it
+  was removed. Standard-threshold versions stayed off in the dip.
+
+  The circuit now resets OUT on a supply-drop detector in samref_startup.
+  A capacitor charged through an lvt diode holds the supply's level, an
+  lvt PMOS fires when VDD falls about 0.7 V under it, and an NMOS empties
+  OUT until VG is back, so the core restarts through the start-up. In
+  normal operation the reset's gate sits at VSS (5.8 pA through it at
+  fast_hot in the vref bench). A first version, whose detector drained the
+  hold capacitor within a microsecond and whose gate node had a pull-down
+  on VDD, caught the dip at tt (1.213 V) but not at fast_hot (1.902 V). The
+  corners run gives 1.270, 1.255 and 1.353 V, and the crossings run 1.354 V
+  at ss_cold_high and 1.329 V at ff_hot_high_passives_high. What is left
+  is the restart from the dip: OUT overshoots its operating point by about
+  20 mV as the start-up lifts it, under the load clamp's 70 mV. supply_peak
+  stays open in signoff/pending with 1.353 V.
+
+26. Slow return after a dip to 0 V at slow_cold
+-----------------------------------------------
+
+What failed
+  With the load clamp, VREF came back within 1% 22.9 us after the dip to
+  0 V at slow_cold, against the project row supply_return of 20 us (19.6 us
+  before the clamp).
+
+Cause
+  The sense node is discharged in the dip and recharges through the
+  pull-up chain, about 10 us at slow_cold, before the injector starts to
+  lift OUT. Then the injector charges Cc from near VSS. A wider injector
+  alone changed nothing (22.9 us at 0.84 and at 1.68 um), and a VG
+  pull-down gated by the sense node either did not help (26.5 us) or left
+  the core in a wrong state (VREF 1.548 V).
+
+Fix
+  A 12 x 12 um MIM capacitor from VDD to the sense node lifts it with the
+  supply's edge (20.8 us), and the injector widened to 1.68 um then charges
+  Cc in time: 17.9 us without the reset of note 25, and 19.4 us with it in
+  the corners run (18.6 us at worst in the crossings run). The sense copy
+  still holds the node down while the core runs, so the idle current is
+  unchanged (startup_idle_current 0.166 uA at fast_hot).

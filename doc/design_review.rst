@@ -6,10 +6,11 @@ of the architecture plan", section Findings), the cases of a second reading of
 the plan, the cases of the reviews of the first whole circuit and of the
 revised plan, and the cases met in simulation. Each row gives the failing
 case, its severity, the fix or the reason for none, and the row or run that
-covers it. Figures name their run. Rows of the first three tables were closed
-on the schematic before any block was drawn; the later rows say whether a
-figure comes from the schematic or with the pnp array, the OTA pair and the
-mirror extracted.
+covers it. Figures name their run. The rows were closed one by one, the
+first three tables on the schematic before any block was drawn, but every
+figure below is from the latest corners, crossings and mismatch runs, with
+the pnp array, the OTA pair and the mirror extracted from their layouts and
+the other blocks from the schematic.
 
 Runs named below:
 
@@ -40,25 +41,24 @@ First review of the plan
      - R2 is placed at the TC null. The plan's tap string Ra + Rb was replaced
        by a shunt to VSS (second review, case 1): VREF is VBG, and the shunt
        scales the null to 1.200 V. The sweep puts the null at 52 units plus an
-       8 um piece with 560 um shunt units: 1.2002 V, 22.2 ppm/C.
-     - tc_mid_code at every corner (22.2, 22.9, 23.7 ppm/C in the corners
+       11 um piece with 640 um shunt units: 1.2003 V, 22.0 ppm/C.
+     - tc_mid_code at every corner (22.5, 22.8, 22.5 ppm/C in the corners
        run); the TC null sweep.
    * - 2. The untrimmed budget did not close: per-device terms, P2 in two
        terms, and the res_high_po heads were missing.
      - fatal
      - samref/budget.py carries every device on its own, heads included, with
        the kit's coefficients, and splits the area for a 3 sigma of 1.7%. The
-       netlist sizes give 1.699% in the budget check.
-     - untrimmed_3sigma (100 samples: sigma/mean 0.00577, 3 sigma 1.73%, in
-       the mismatch run); tests/test_budget.py. The model_agreement goal is
+       netlist sizes give 1.675% in the budget check.
+     - untrimmed_3sigma (sigma/mean 0.00533, 3 sigma 1.60%, in the mismatch run); tests/test_budget.py. The model_agreement goal is
        pending with the error model.
    * - 3. The trim span fell short of 7.75% once the closed switches' on
        resistance is counted.
      - fatal
      - LSB of 0.26%, switch widths in a binary ratio (LSB switch 128 um) so the
        on resistance scales with each segment.
-     - trim_span, trim_step_max, trim_step_min at every corner (span 7.85 to
-       7.98%, steps 0.250 to 0.269% in the corners run).
+     - trim_span, trim_step_max, trim_step_min at every corner (span 7.853
+       to 7.918%, steps 0.246 to 0.267% in the corners run).
    * - 4. The trim step is PTAT, so the step rows could not hold at both
        temperature ends.
      - fatal as the rows were written
@@ -69,8 +69,8 @@ First review of the plan
      - serious
      - The start-up sources current into OUT through a follower and releases
        on an NMOS copy of N0 whose gate is on OUT.
-     - startup_time (14.8, 35.0, 7.1 us) and startup_idle_current (0.090,
-       0.051, 0.135 uA) at tt, slow_cold, fast_hot in the corners run; the
+     - startup_time (18.2, 34.6, 7.3 us) and startup_idle_current (0.109,
+       0.066, 0.166 uA) at tt, slow_cold, fast_hot in the corners run; the
        planted fault tests/faults/startup_sense_gate_on_vss.patch, caught by
        startup_idle_current.
    * - 6. The OTA tail sat at the edge of saturation at slow_cold when P4
@@ -78,20 +78,21 @@ First review of the plan
      - serious
      - P4 mirrors its own lvt diode Pb at gm/ID near 20, fed by Nb, a copy of
        N0 (samref_bias).
-     - vref and startup benches at slow_cold (1.1947 V, 35.0 us). The
-       crossing runs are not run yet (pending row crossings).
+     - vref and startup benches at slow_cold (1.1957 V, 34.6 us in the
+       corners run); the crossings run (1.1955 V and 31.1 us at worst).
    * - 7. PSRR rested on P3's output conductance, with P3 at a lower VSD than
        P1 and P2.
      - serious
      - Rd1 and Rd2 in the drains of P1 and P2 bring the three VSDs level.
-     - psrr_1k (53.4, 48.7, 51.1 dB) and tc_mid_code at every corner.
+     - psrr_1k (53.5, 48.7, 51.2 dB in the corners run) and tc_mid_code at
+       every corner.
    * - 8. Thin headroom of the output-side pair device at fast_hot.
      - minor
      - N0 widened to W/L 6.6 so OUT sits lower (design note 1); Cc raised to
        keep the phase margin (design note 8).
-     - tc_mid_code and phase_margin at fast_hot (23.7 ppm/C, 63.7 degrees).
-       The crossing run at ff, 125 C and 1.62 V is not run yet (pending row
-       crossings).
+     - tc_mid_code and phase_margin at fast_hot (22.5 ppm/C, 58.0 degrees
+       in the corners run); at ff, 125 C and 1.62 V 24.2 ppm/C and 58.5
+       degrees in the crossings run.
 
 Second reading of the plan
 --------------------------
@@ -110,8 +111,8 @@ Second reading of the plan
        at 1.124 V (24.3 ppm/C); raising R2 to reach 1.175 V gives 186 ppm/C.
      - fatal
      - VREF is taken at VBG, and the string became one res_high_po shunt of
-       8.9 MOhm (about 34 times R2) to VSS, which scales the null to 1.200 V.
-     - tc_mid_code and vref_corners at every corner; vref_typical (1.2002 V
+       10.2 MOhm (about 39 times R2) to VSS, which scales the null to 1.200 V.
+     - tc_mid_code and vref_corners at every corner; vref_typical (1.2001 V
        at tt); the TC null sweep.
    * - 2. A binary search on one comparator decision at 1.200 V rounds the
        code down, and a trimmed row that takes the nearest code or the sigma
@@ -146,12 +147,13 @@ Met in simulation
    * - A second, latched state at ff: VREF near VDD and 260 to 300 uA.
      - fatal
      - Rb in Nb's source caps the tail near 8 uA (design note 4).
-     - Project row latch_recovery at every corner (1.2002, 1.1947, 1.1979 V
+     - Project row latch_recovery at every corner (1.2001, 1.1957, 1.1964 V
        in the corners run).
    * - Phase margin 54.3 degrees at fast_hot after the resize.
      - serious
      - Cc raised to 76 x 76 um (design note 8).
-     - phase_margin at every corner (69.9, 75.4, 63.7 degrees).
+     - phase_margin at every corner (65.2, 71.8, 58.0 degrees in the corners
+       run, after the later changes).
 
 Met in a reading of the benches
 -------------------------------
@@ -183,4 +185,106 @@ samref/gmid.py were not part of that reading.
      - serious
      - Project row startup_final holds the start-up run's final VREF to
        1.176 to 1.224 V at every corner.
-     - startup_final (1.2002, 1.1947, 1.1979 V in the corners run).
+     - startup_final (1.2001, 1.1957, 1.1964 V in the corners run).
+
+Review of the first whole circuit
+---------------------------------
+
+Cases found on the schematic at thirteen crossings, over supply ramps and
+dips, at every trim code and in .noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 37 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. PSRR at 1 kHz fell with the trim code at ff, 125 C and 1.62 V:
+       57.3 dB at code 0, 49.5 at 16, 38.3 at 31. P3's VSD falls with the
+       code while Rd1 and Rd2 held P1 and P2 at the mid-code level.
+     - serious
+     - Copies of the five trim segments in Rd1 and Rd2, switched by the same
+       bits, so that P1 and P2 follow P3's VSD at every code (design notes
+       14 and 15). The psrr bench takes the code as a parameter.
+     - psrr_1k at every corner, and the project rows psrr_trim_ends (codes
+       0 and 31, every corner) and psrr_trim_ends_hot_low_supply (codes 0
+       and 31, 1.62 V and 125 C, slow_cold and fast_hot): at least 48.8 dB
+       in the corners run and 49.0 dB in the crossings run.
+   * - 2. P0 to P3 differed in L and W, so their outputs differed by 0.89 to
+       1.04% and could not share one array.
+     - serious for the layout
+     - P0 to P3 are each four parallel units of 9.5/12, identical composites,
+       drawn as one common-centroid array with a dummy ring (design note 13).
+       The budget check gives 1.675% with the units.
+     - mirror_spread and mirror_centroid in the mirror's analog run (0% and
+       0 um, extracted); untrimmed_3sigma in the mismatch run (3 sigma 1.60%).
+   * - 3. Three times the RMS quantisation error of the 0.2556% step used
+       0.221% of the 0.25% trimmed limit.
+     - serious
+     - The LSB unit was shortened to 6.09 um, for a mean step of 0.2546% at
+       tt while the span keeps its margin at every corner and crossing. The
+       decision bandwidth and the comparator's error are inputs of the error
+       model, which is not built yet.
+     - trim_span, trim_step_max and trim_step_min at every corner (span
+       7.853 to 7.918%, steps 0.246 to 0.267% in the corners run; span
+       7.778% at worst in the crossings run). The pending row
+       trimmed_3sigma.
+   * - 4. VREF overshot to 1.49 to 1.63 V after 1 to 10 us ramps, and to
+       1.77 to 1.89 V with up to 72 uA after a brown-out to half the supply.
+     - serious for a brown-out comparator's reference
+     - A load clamp keeps the OTA's load diode within about 70 mV of OUT
+       while the tail charges, and a supply-drop detector empties OUT in a
+       dip so that the core restarts through the start-up (design notes 24
+       to 26). The restart after a dip to half the supply still peaks at
+       1.353 V at fast_hot, against 1.32 V.
+     - Project rows startup_peak (1.218, 1.199, 1.257 V in the corners
+       run), supply_return (19.4 us at worst) and supply_final, all met;
+       supply_peak (1.270, 1.255, 1.353 V) is open in signoff/pending. The
+       crossings run gives 1.248 V and 1.354 V at worst.
+   * - 5. Low-frequency noise ten times the reference design's: 89 uVrms
+       from 0.1 to 10 Hz, mostly Q1 and Q2 flicker.
+     - minor
+     - None in this step: no row limits it, and lowering it takes pnp area.
+       The datasheet will give both noise bands from .noise.
+     - The pending row datasheet.
+
+Review of the revised plan
+--------------------------
+
+Cases 2 to 4. Case 1, on the sequencer's decisions, goes with the
+sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 37 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 2. Lowering the mirror's VDSAT to mend PSRR at code 31 lifts the
+       mirror's share of the untrimmed spread in proportion to gm/ID, to
+       about 2.04% at 3 sigma.
+     - serious
+     - The mirror keeps its VDSAT. PSRR is mended by the segment copies in
+       Rd1 and Rd2 (first case of the table above).
+     - untrimmed_3sigma in the mismatch run (3 sigma 1.60%); the budget check
+       (1.675%); the PSRR rows above.
+   * - 3. The drawn-block rows cannot see a placement error that LVS passes,
+       since a capacitance-only extraction leaves DC and 10 Hz figures as
+       they were.
+     - serious for verification
+     - layout/centroids.py reads each drawn GDS and the netlist under test
+       and prints the offset between the centroids of each matched group
+       (Q1 against the Q2 units, the pair halves, the mirror outputs). The
+       planted layout fault draws one Q2 unit as a dummy.
+     - Project rows pnp_centroid, pair_centroid and mirror_centroid (at
+       most 0.01 um, 0 in the analog runs); the fault
+       tests/faults/pnp_q2_unit_drawn_as_dummy.patch, caught by lvs;
+       tests/test_centroids.py.
+   * - 4. The kit's pnp cell abutted at its own 6.7 um pitch breaks difftap.3.
+     - minor
+     - The array is placed at 6.44 um with shared collector rings.
+     - drc in the pnp's analog run.

@@ -43,6 +43,80 @@ def settle_time(times, values, ramp_end, band=0.01, tail=0.1, minimum_v=1.0):
     return min(max(outside[-1] - ramp_end, 0.0), window), final
 
 
+def peak_after(times, values, start):
+    """Largest value at or after start; the curve must run past start."""
+    if times[-1] <= start:
+        raise ValueError("the run ends before the ramp does")
+    return max(v for t, v in zip(times, values) if t >= start)
+
+
+# SUPPLY DIPS
+
+def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v=1.0):
+    """Peak and return time of VREF after each dip of the supply.
+
+    A dip starts where VDD falls below settled times its final value and ends
+    where it is back above it. The peak is the highest VREF from the start of
+    the dip to the start of the next one (or the end of the run), and the return
+    time runs from the end of the dip until VREF stays within band of its final
+    value. A window that ends outside the band counts whole.
+    """
+    if len(times) != len(vdd) or len(times) != len(vref):
+        raise ValueError("the supply and VREF curves differ in length")
+    stop = times[-1]
+    last = [index for index, t in enumerate(times) if t >= stop - tail]
+    if len(last) < 2 or times[0] > stop - tail:
+        raise ValueError("the run is shorter than the tail that gives the final values")
+    vdd_final = sum(vdd[index] for index in last) / len(last)
+    final = sum(vref[index] for index in last) / len(last)
+    if final < minimum_v:
+        raise ValueError(f"VREF ends at {final:.3f} V: the core is not running")
+    level = settled * vdd_final
+
+    up = [v >= level for v in vdd]
+    if True not in up:
+        raise ValueError("the supply never reaches its final value")
+    first_up = up.index(True)
+    edges = []
+    for index in range(first_up + 1, len(times)):
+        if up[index] != up[index - 1]:
+            edges.append(index)
+    if not edges:
+        raise ValueError("the supply has no dip")
+    if len(edges) % 2:
+        raise ValueError("the run ends inside a dip")
+
+    dips = []
+    for number in range(0, len(edges), 2):
+        fall, rise = edges[number], edges[number + 1]
+        end = edges[number + 2] if number + 2 < len(edges) else len(times)
+        back = times[rise]
+        window = times[end - 1] - back
+        outside = [times[index] for index in range(rise, end) if abs(vref[index] - final) > band * final]
+        if not outside:
+            settle = 0.0
+        elif outside[-1] >= times[end - 1]:
+            settle = window
+        else:
+            settle = outside[-1] - back
+        dips.append({"vdd_min_v": min(vdd[fall:rise]),
+                     "peak_v": max(vref[fall:end]),
+                     "return_us": settle * 1e6})
+    return dips, final
+
+
+def supply_figures(times, vdd, vref):
+    dips, final = supply_dips(times, vdd, vref)
+    figures = {}
+    for number, dip in enumerate(dips, 1):
+        for name, value in dip.items():
+            figures[f"dip{number}_{name}"] = value
+    figures["peak_v"] = max(dip["peak_v"] for dip in dips)
+    figures["return_us"] = max(dip["return_us"] for dip in dips)
+    figures["vref_final_v"] = final
+    return figures
+
+
 # LOOP GAIN
 
 def tian_loop_gain(v_return, v_forward, i_through):
@@ -98,7 +172,7 @@ def trim_figures(times, vref, start, dwell, codes=32, mid_code=16):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tc", "startup", "loop", "trim"])
+    parser.add_argument("figure", choices=["tc", "startup", "supply", "loop", "trim"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
@@ -112,7 +186,11 @@ def main(argv=None):
     elif args.figure == "startup":
         times, (vref,) = read_columns(folder / "startup.txt", 1)
         settle, final = settle_time(times, vref, args.ramp_end)
-        figures = {"settle_us": settle * 1e6, "vref_final_v": final}
+        figures = {"settle_us": settle * 1e6, "vref_final_v": final,
+                   "vref_peak_v": peak_after(times, vref, args.ramp_end)}
+    elif args.figure == "supply":
+        times, (vdd, vref) = read_columns(folder / "supply.txt", 2)
+        figures = supply_figures(times, vdd, vref)
     elif args.figure == "loop":
         freqs, (v_return, v_forward, i_through) = read_columns(folder / "loop.txt", 3, True)
         gain = [tian_loop_gain(*point) for point in zip(v_return, v_forward, i_through)]

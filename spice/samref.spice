@@ -6,8 +6,8 @@ xres d1 a d2 b e2 vref t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0
 xtrim vdd vref t4 t3 t2 t1 t0 trim4 trim3 trim2 trim1 trim0 samref_trim
 xtrima vdd d1 ta4 ta3 ta2 ta1 ta0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
 xtrimb vdd d2 tb4 tb3 tb2 tb1 tb0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
-xota t a b out vg vss samref_ota
+xota t a b out vg da vss samref_ota
 xbias vdd out t vss samref_bias
-xstart vdd out vss samref_startup
+xstart vdd out da vg vss samref_startup
 xwires a b out vref d1 d2 vss samref_wires
 .ends samref

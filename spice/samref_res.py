@@ -73,7 +73,7 @@ def netlist(p):
         *segments("rb", ["d2", "tb4", "tb3", "tb2", "tb1", "tb0"], COPY_LSB),
         *chain("rd2", "tb0", "b", p["drain_units"], DRAIN),
         "",
-        "* Shunt Rs from VBG, about 34 times R2, scales the null to 1.200 V",
+        "* Shunt Rs from VBG, about 39 times R2, scales the null to 1.200 V",
         *chain("rsh", "vbg", "vss", p["shunt_units"], {"w": SHUNT["w"], "l": p["shunt_l"]}),
         ".ends samref_res",
     ]

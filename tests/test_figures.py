@@ -84,6 +84,113 @@ def test_settle_time_refuses_a_run_shorter_than_the_ramp():
         figures.settle_time([0, 5e-6], [0, 1.2], 10e-6)
 
 
+def overshoot(height, at, ramp_end=10e-6, stop=150e-6):
+    times = [k * 0.1e-6 for k in range(int(stop / 0.1e-6) + 1)]
+    values = [1.2 + height * math.exp(-((t - at) / 2e-6) ** 2) if t > ramp_end else 1.8 * t / ramp_end
+              for t in times]
+    return times, values
+
+
+@pytest.mark.parametrize("height", [0.1, 0.4])
+def test_peak_after_the_ramp_of_a_known_overshoot(height):
+    times, values = overshoot(height, 22e-6)
+    assert figures.peak_after(times, values, 10e-6) == pytest.approx(1.2 + height, abs=1e-6)
+
+
+def test_peak_leaves_out_the_ramp():
+    times, values = overshoot(0.1, 22e-6)
+    values[50] = 1.75
+    assert figures.peak_after(times, values, 10e-6) == pytest.approx(1.3, abs=1e-6)
+
+
+def test_peak_refuses_a_run_that_ends_before_the_ramp():
+    times, values = overshoot(0.1, 22e-6, stop=8e-6)
+    with pytest.raises(ValueError):
+        figures.peak_after(times, values, 10e-6)
+
+
+# SUPPLY DIPS
+
+def dipped_supply(dips, vdd=1.8, stop=260e-6, step=20e-9, edge=1e-6, hold=10e-6):
+    """VDD with dips (start, depth) and a VREF that answers each with a bump and an exponential return."""
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    supply, vref = [], []
+    for t in times:
+        level, value = min(t / 10e-6, 1.0) * vdd, 1.2
+        for start, depth, height, tau in dips:
+            fall, rise = start + edge, start + edge + hold
+            back = rise + edge
+            if start <= t < fall:
+                level = vdd - (vdd - depth) * (t - start) / edge
+            elif fall <= t < rise:
+                level = depth
+            elif rise <= t < back:
+                level = depth + (vdd - depth) * (t - rise) / edge
+            if start <= t < back:
+                value = min(value, 1.2 * level / (0.98 * vdd))
+            elif t >= back:
+                value += height * math.exp(-(t - back) / tau)
+        supply.append(level)
+        vref.append(value)
+    return times, supply, vref
+
+
+def test_supply_dips_peak_and_return_of_known_bumps():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.3, 2e-6), (180e-6, 0.0, 0.1, 4e-6)])
+    dips, final = figures.supply_dips(times, vdd, vref)
+    assert final == pytest.approx(1.2, rel=1e-4)
+    assert [dip["vdd_min_v"] for dip in dips] == pytest.approx([0.9, 0.0], abs=1e-6)
+    assert [dip["peak_v"] for dip in dips] == pytest.approx([1.5, 1.3], abs=2e-3)
+    # the supply is back at 98% a fiftieth of an edge before the end of the rise
+    for dip, height, tau, depth in zip(dips, [0.3, 0.1], [2e-6, 4e-6], [0.9, 0.0]):
+        late = 1e-6 * 0.02 * 1.8 / (1.8 - depth)
+        expected = (tau * math.log(height / 0.012) + late) * 1e6
+        assert dip["return_us"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_figures_take_the_worst_dip_in_either_order(order):
+    bumps = [(0.3, 2e-6), (0.1, 6e-6)][::order]
+    times, vdd, vref = dipped_supply([(100e-6, 0.9) + bumps[0], (180e-6, 0.0) + bumps[1]])
+    result = figures.supply_figures(times, vdd, vref)
+    assert result["peak_v"] == pytest.approx(1.5, abs=2e-3)
+    assert result["return_us"] == pytest.approx(6 * math.log(0.1 / 0.012) + 0.02, abs=0.05)
+    assert result["peak_v"] == max(result["dip1_peak_v"], result["dip2_peak_v"])
+    assert result["return_us"] == max(result["dip1_return_us"], result["dip2_return_us"])
+
+
+def test_supply_dip_that_never_returns_counts_its_window():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6), (180e-6, 0.0, 0.0, 1e-6)])
+    vref = [1.5 if 112e-6 <= t < 180e-6 else v for t, v in zip(times, vref)]
+    dips, _ = figures.supply_dips(times, vdd, vref)
+    assert dips[0]["return_us"] == pytest.approx(180 - 112, abs=0.1)
+    assert dips[1]["return_us"] < 0.1
+
+
+def test_supply_dips_refuse_a_core_that_is_off():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6)])
+    with pytest.raises(ValueError):
+        figures.supply_dips(times, vdd, [0.05] * len(times))
+
+
+def test_supply_dips_refuse_a_supply_without_a_dip():
+    times, vdd, vref = dipped_supply([])
+    with pytest.raises(ValueError):
+        figures.supply_dips(times, vdd, vref)
+
+
+def test_supply_dips_refuse_a_run_that_ends_in_a_dip():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6)], stop=105e-6)
+    with pytest.raises(ValueError):
+        figures.supply_dips(times, vdd, vref)
+
+
+def test_supply_dips_refuse_curves_of_unequal_length():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6)])
+    with pytest.raises(ValueError):
+        figures.supply_dips(times, vdd, vref[:-1])
+
+
 # LOOP GAIN
 
 def probe_values(forward_admittance, return_admittance, transadmittance):

@@ -1,0 +1,109 @@
+"""Types doc/crossings.rst out of the logs of `make crossings`."""
+
+import argparse
+import pathlib
+import re
+import sys
+import tomllib
+
+FIGURE_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[a-z_]+)(?P<at>(?: [a-z_0-9]+=[^ :]+)*): (?P<figures>.+)$")
+ROW_LINE = re.compile(r"^row (?P<name>[a-z_0-9]+), (?P<rest>.+)$")
+
+# Figures shown per bench; the logs hold more
+SHOWN = {
+    "vref": ["vref_v", "idd_ua", "startup_ua"],
+    "startup": ["settle_us", "vref_final_v", "vref_peak_v"],
+    "supply": None,
+    "tc": ["tc_ppm", "vref_27c_v"],
+    "latch": ["vref_v"],
+    "psrr": ["vref_op_v", "psrr_1k_db"],
+    "loop": ["dc_gain_db", "crossover_khz", "pm_deg"],
+    "trim": ["span_pct", "step_max_pct", "step_min_pct"],
+}
+
+
+def parse_log(text, source):
+    """Figure lines as (bench, corner, at, {figure: value}) and row lines as text."""
+    results, rows = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if line.startswith("row "):
+            if not ROW_LINE.match(line):
+                raise ValueError(f"{source}:{number}: unreadable row line: {line}")
+            rows.append(line[4:])
+            continue
+        head = line.split(" ", 1)[0]
+        if head not in SHOWN:
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise ValueError(f"{source}:{number}: unreadable figure line: {line}")
+        figures = {}
+        for item in match["figures"].split(", "):
+            name, _, value = item.partition("=")
+            figures[name] = float(value)
+        results.append((match["bench"], match["corner"], match["at"].strip(), figures))
+    return results, rows
+
+
+def table(header, lines):
+    """A simple reStructuredText table."""
+    widths = [max(len(str(cells[column])) for cells in [header] + lines) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    def row(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, row(header), rule] + [row(cells) for cells in lines] + [rule, ""]
+
+
+def document(corners, results, rows, command):
+    out = ["Crossings run", "=============", "",
+           "Typed out by ``python3 -m samref.crossings`` from the logs of",
+           f"``{command}``. Each bench ran once at each crossing below, without",
+           "mismatch, with the pnp array, the OTA pair and the mirror extracted from",
+           "their layouts and the other blocks from the schematic. The rows are those",
+           "of signoff/samref.toml, judged at the crossings.", ""]
+
+    out += ["Crossings", "---------", ""]
+    out += table(["crossing", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
+                 [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"], c["cap"]]
+                  for c in corners])
+
+    out += ["Rows", "----", ""]
+    out += [f"- {row}" for row in rows] + [""]
+
+    for bench in SHOWN:
+        lines = [entry for entry in results if entry[0] == bench]
+        if not lines:
+            continue
+        names = SHOWN[bench] or sorted({name for entry in lines for name in entry[3]})
+        title = f"Bench {bench}"
+        out += [title, "-" * len(title), ""]
+        out += table(["crossing", "conditions"] + names,
+                     [[corner, at or "corner's own"] + [f"{figures[name]:.5g}" if name in figures else "not printed"
+                                                       for name in names]
+                      for _, corner, at, figures in lines])
+    return "\n".join(out).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("logs", nargs="+", type=pathlib.Path)
+    parser.add_argument("--corners", type=pathlib.Path, default=pathlib.Path("benches/crossings.toml"))
+    parser.add_argument("--command", default="make crossings")
+    parser.add_argument("-o", "--output", type=pathlib.Path, required=True)
+    args = parser.parse_args(argv)
+
+    corners = tomllib.loads(args.corners.read_text())["corner"]
+    results, rows = [], []
+    for log in args.logs:
+        found, found_rows = parse_log(log.read_text(), log)
+        if not found:
+            raise SystemExit(f"{log}: no figures")
+        results += found
+        rows += found_rows
+    args.output.write_text(document(corners, results, rows, args.command))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,8 +4,10 @@ SAMREF is a trimmed 1.2 V bandgap voltage reference for the ADC and brown-out
 comparators of a SKY130 microcontroller. It runs from 1.62 to 1.98 V over -40 to
 125 C, draws about 9.4 uA at 1.8 V and 27 C, and is trimmed once at 27 C through
 five pins, TRIM[4:0] (10000 is mid code). It is designed at transistor level on
-the sky130A kit in hand-written SPICE; no block is drawn yet, so every figure
-below comes from the schematic.
+the sky130A kit in hand-written SPICE. The three matched blocks, the pnp array,
+the OTA input pair and the PMOS mirror, are drawn by one gdstk script and
+simulated extracted in every whole-circuit bench; the other blocks are
+simulated from the schematic.
 
 ## Block diagram
 
@@ -14,7 +16,7 @@ below comes from the schematic.
    ┌───────────┬───────────┼───────────┬───────────────┐
   P0 (diode)   P1          P2          P3             Pb (diode) ── P4 (OTA tail)
    │ VG ───────┴───────────┴───────────┘              │
-  N0           Rd1         Rd2         VBG = VREF ── Rs (shunt) ── VSS
+  N0           Rd1+copy    Rd2+copy    VBG = VREF ── Rs (shunt) ── VSS
    │            │ A         │ B         │             Nb ── Rb
   VSS          Q1          R1          R2 + trim       │
                             │           │             VSS
@@ -22,70 +24,113 @@ below comes from the schematic.
 
   OTA (samref_ota): lvt pair on A and B, each in its own n-well on the tail;
   NMOS mirror load. OUT drives N0 and Nb; Cc from OUT to VSS.
-  Start-up: sources current into OUT until an NMOS copy of N0 conducts.
+  Start-up: sources current into OUT until an NMOS copy of N0 conducts;
+  a load clamp holds OUT near the load diode, and a supply-drop detector
+  empties OUT in a dip.
 ```
 
-VREF is the bandgap node VBG itself. The shunt Rs, about 34 times R2, loads VBG
+VREF is the bandgap node VBG itself. The shunt Rs, about 39 times R2, loads VBG
 so that the lowest-TC voltage of the pnp cards (near 1.235 V unloaded) comes
-out at 1.200 V. It replaces the tap string Ra + Rb of the first plan, whose load
-pulled the TC null below 1.2 V, out of reach of any tap (doc/design_review.rst).
-The trim switches short segments of R2 next to VBG; a bit at 0 closes its
-switch.
+out at 1.200 V. The trim switches short five binary segments of R2 next to
+VBG; a bit at 0 closes its switch. Rd1 and Rd2 each hold a copy of the five
+segments, switched by the same bits, so that the VSD of P1 and P2 follows that
+of P3 at every code and the supply rejection holds over the trim range. P0 to
+P3 are each four parallel pfet_01v8 units of 9.5/12 um, placed as one
+common-centroid array with a dummy at each end of its two rows.
 
-| block | file | what it holds |
+| block | file | what it holds | drawn |
+|---|---|---|---|
+| samref_pnp | spice/samref_pnp.spice | Q1, eight Q2 units, Q3, dummies; pnp_05v5_W3p40L3p40 | yes |
+| samref_mirror | spice/samref_mirror.spice | P0 to P3, four 9.5/12 units each, four dummies | yes |
+| samref_ota_pair | spice/samref_ota_pair.spice | lvt input pair, two halves a device | yes |
+| samref_ota_load | spice/samref_ota_load.spice | NMOS mirror load, N0, Cc | |
+| samref_bias | spice/samref_bias.spice | Nb, Rb, Pb, P4 | |
+| samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2 with their segment copies, Rs (typed out by spice/samref_res.py) | |
+| samref_trim | spice/samref_trim.spice | five trim switches; three instances (R2, Rd1, Rd2) | |
+| samref_startup | spice/samref_startup.spice | start-up | |
+| samref_wires | spice/samref_wires.spice | estimated wire loads of the blocks not drawn | |
+| samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only | |
+
+## Layout
+
+`make layout` runs layout/samref_layout.py, which draws the three blocks into
+build/layout/ with gdstk: the pnp grid at a pitch of 6.44 um with shared
+collector rings, Q1 in the centre, the eight Q2 units around it and Q3 and the
+dummies in the ring, from the kit's fixed pnp cell; the pair as two halves a
+device, placed common-centroid, each half in an n-well tied to the tail; and
+the mirror as two rows of ten identical units (ABCDDCBA and DCBAABCD with a
+dummy at each end), common-centroid. `make views` writes the PNG views below from the GDS (layout/views.py).
+layout/centroids.py reads a drawn GDS and the netlist under test and prints
+the largest offset between the centroids of the matched groups.
+
+| samref_pnp | samref_ota_pair | samref_mirror |
 |---|---|---|
-| samref_pnp | spice/samref_pnp.spice | Q1, eight Q2 units, Q3, dummies; pnp_05v5_W3p40L3p40 |
-| samref_mirror | spice/samref_mirror.spice | P0 to P3 |
-| samref_ota_pair | spice/samref_ota_pair.spice | lvt input pair |
-| samref_ota_load | spice/samref_ota_load.spice | NMOS mirror load, N0, Cc |
-| samref_bias | spice/samref_bias.spice | Nb, Rb, Pb, P4 |
-| samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2, Rs (typed out by spice/samref_res.py) |
-| samref_trim | spice/samref_trim.spice | five trim switches |
-| samref_startup | spice/samref_startup.spice | start-up |
-| samref_wires | spice/samref_wires.spice | estimated wire loads |
-| samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only |
+| ![pnp](doc/layout_samref_pnp.png) | ![pair](doc/layout_samref_ota_pair.png) | ![mirror](doc/layout_samref_mirror.png) |
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire
-loads. Runs: *corners* is `make corners` (each bench at tt, slow_cold and
-fast_hot, no mismatch); *mismatch* is `make mc` (the vref bench at tt with 100
-samples); *budget* is `make budget-check`. The corners are those of the
-locked limits: tt (1.8 V, 27 C), slow_cold (ss, high resistors and
-capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors,
-1.98 V, 125 C). The trim rows are judged at 27 C at each corner.
+Every whole-circuit figure below comes from transistor-level runs with the pnp
+array, the OTA pair and the mirror extracted from their layouts (capacitance
+only) and the other blocks from the schematic, with junction areas and
+estimated wire loads. Runs: *corners* is `make corners` (each bench at tt,
+slow_cold and fast_hot, no mismatch); *crossings* is `make crossings` (each
+bench once at eight crossings of the specification's ranges, at codes 0, 16
+and 31 where the code bears on the figure; doc/crossings.rst); *mismatch* is
+`make mc` (the vref bench at tt with 100 samples); *budget* is
+`make budget-check`. The corners are those of the locked limits: tt (1.8 V,
+27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and
+fast_hot (ff, low resistors and capacitors, 1.98 V, 125 C). The trim rows are
+judged at 27 C at each corner.
 
-| figure | limit | tt | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|
-| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
-| untrimmed 3 sigma of VREF (%) | at most 2 | 1.73 | | | mismatch, schematic (sigma/mean 0.00577 of 100 samples) |
-| untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.699 | | | budget (error budget of the netlist sizes) |
-| box TC at mid code (ppm/C) | at most 80 | 22.2 | 22.9 | 23.7 | corners, schematic |
-| PSRR at 1 kHz, 2 pF (dB) | at least 45 | 53.4 | 48.7 | 51.1 | corners, schematic |
-| loop phase margin (degrees) | at least 55 | 69.9 | 75.4 | 63.7 | corners, schematic |
-| loop crossover (kHz) | | 76 | 48 | 112 | corners, schematic |
-| DC loop gain (dB) | | 49.7 | 48.4 | 40.1 | corners, schematic |
-| start-up, settled within 1% after the ramp (us) | at most 50 | 14.8 | 35.0 | 7.1 | corners, schematic |
-| supply current (uA) | at most 30 at tt | 9.44 | 6.65 | 13.82 | corners, schematic |
-| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
-| start-up current left on (uA) | at most 0.3 | 0.090 | 0.051 | 0.135 | corners, schematic |
-| trim span at 27 C (%) | at least 7.75 | 7.92 | 7.85 | 7.98 | corners, schematic |
-| largest trim step at 27 C (%) | at most 0.3 | 0.267 | 0.266 | 0.269 | corners, schematic |
-| smallest trim step at 27 C (%) | at least 0.2 | 0.253 | 0.250 | 0.255 | corners, schematic |
-| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2002 | 1.1947 | 1.1979 | corners, schematic |
-| 3 sigma after trim; trimmed TC | 0.25%; 35 ppm/C (stretch) | not built | | | the error model is not built yet |
+| figure | limit | tt | slow_cold | fast_hot | worst crossing | run |
+|---|---|---|---|---|---|---|
+| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2001 | 1.1957 | 1.1964 | 1.1955 | corners, crossings |
+| untrimmed 3 sigma of VREF (%) | at most 2 | 1.60 | | | | mismatch (sigma/mean 0.00533 of 100 samples) |
+| untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.675 | | | | budget (error budget of the netlist sizes) |
+| box TC at mid code (ppm/C) | at most 80 | 22.5 | 22.8 | 22.5 | 24.2 | corners, crossings |
+| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 53.5 | 48.7 | 51.2 | 49.0 (code 31) | corners, crossings |
+| PSRR at 1 kHz, codes 0 and 31 (dB) | at least 45 (project row) | 53.6 | 48.8 | 51.3 | 49.0 | corners, crossings |
+| PSRR at 1 kHz, codes 0 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 49.4 | 51.5 | 49.0 | corners, crossings |
+| loop phase margin (degrees) | at least 55 | 65.2 | 71.8 | 58.0 | 58.2 | corners, crossings |
+| loop crossover (kHz) | | 74 | 47 | 108 | | corners |
+| DC loop gain (dB) | | 49.6 | 48.3 | 40.1 | | corners |
+| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 18.2 | 34.6 | 7.3 | 31.1 | corners, crossings |
+| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.218 | 1.199 | 1.257 | 1.248 | corners, crossings |
+| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1965 | 1.1955 | corners, crossings |
+| VREF peak after a dip to half the supply or to 0 V (V) | at most 1.32 (project row) | 1.270 | 1.255 | **1.353, missed** | **1.354, missed** | corners, crossings |
+| return within 1% after a dip (us) | at most 20 (project row) | 12.0 | 19.4 | 9.2 | 18.6 | corners, crossings |
+| supply current (uA) | at most 30 at tt | 9.37 | 6.60 | 13.73 | 13.82 | corners, crossings |
+| start-up current left on (uA) | at most 0.3 | 0.109 | 0.066 | 0.166 | 0.182 | corners, crossings |
+| trim span at 27 C (%) | at least 7.75 | 7.893 | 7.853 | 7.918 | 7.778 | corners, crossings |
+| largest trim step at 27 C (%) | at most 0.3 | 0.264 | 0.267 | 0.266 | 0.267 | corners, crossings |
+| smallest trim step at 27 C (%) | at least 0.2 | 0.246 | 0.251 | 0.254 | 0.248 | corners, crossings |
+| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1964 | 1.1955 | corners, crossings |
+| 3 sigma after trim; trimmed TC | 0.25%; 35 ppm/C (stretch) | not built | | | | the error model is not built yet |
 
-The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 at tt with the shunt
-units at 560 um and finds the lowest box TC at 52 units of R2 plus an 8 um
-piece: 1.2002 V and 22.2 ppm/C. The op bench (`benches/op.sp`, run in the
-corners run) prints the operating point and the block figures that the size
-comments in spice/ quote: headroom, the LSB switch's resistance, the tail
-current that Rb allows, and Cc.
+The drawn blocks, each from `signoff run` on its own configuration (DRC in
+Magic and KLayout, LVS in netgen, the row simulated on the extracted block):
 
-What is not built or run yet stands in signoff/pending, which `signoff run`
-prints: the error model and its rows, the trim-search sequencer, the layouts of
-samref_pnp, samref_ota_pair and samref_mirror, two of the planted faults, the
-runs at the crossings of the specification's ranges, and the datasheet.
+| block | row | limit | tt | slow_cold | fast_hot | centroid offset (um, at most 0.01) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| samref_pnp | dvbe_ratio, Q2 against Q1 | 1.0 to 1.03 | 1.0123 | 1.0118 | 1.0139 | 0 | 1053.7 |
+| samref_ota_pair | gm of the pair (uS) | at least 3.5 | 4.77 | 5.35 | 4.11 | 0 | 3070.2 |
+| samref_mirror | spread of the outputs (%) | at most 0.3 | 0 | 0 | 0 | 0 | 3983.4 |
+
+The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 at tt and finds the
+lowest box TC at 52 units of R2 plus an 11 um piece, with shunt units of
+640 um: 1.2003 V and 22.0 ppm/C. The op bench (`benches/op.sp`, run by `make`)
+prints the operating point and the block figures that the size comments in
+spice/ quote.
+
+The supply bench dips VDD to half the supply and to 0 V with 1 us edges, each
+held 10 us. After the dip to half the core is reset by the start-up's
+supply-drop detector and restarts; that restart still peaks at 1.353 V at
+fast_hot, which stays open in signoff/pending (design notes, "VREF overshoots after a dip to half the supply").
+
+What is not built or run yet stands in signoff/pending, which `make check`
+prints: the error model and its rows, the trim-search sequencer and its flow,
+the model's circuit fault and the logic fault, and the datasheet. The VREF peak after a dip to half the supply is
+missed at fast_hot and listed there too.
 
 ## Commands
 
@@ -94,25 +139,34 @@ make          # every bench at the typical corner, printing its figures
 make check    # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make check`. Other targets:
-`make corners`, `make mc`, `make tcnull`, `make budget`, `make budget-check`,
-`make gmid` (the gm/ID tables in samref/data).
+`.ci/run` installs what the checks use and calls `make check`, which draws the
+layouts before it runs the four configurations. Other targets: `make layout`,
+`make views`, `make corners`, `make crossings` (doc/crossings.rst), `make mc`,
+`make tcnull`, `make budget`, `make budget-check`, `make gmid` (the gm/ID
+tables in samref/data).
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off. Only its last line SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45, and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy and pytest; make and patch.
+- Magic, netgen and KLayout, which `signoff run` calls for DRC, LVS and
+  extraction of the drawn blocks.
+- Python 3.11 with numpy, pytest, gdstk (the layout script) and the klayout
+  module (the centroid script); make and patch.
 
 ## Layout of the repository
 
 - spice/: one leaf block a file, and the two parents.
-- benches/: ngspice decks, one per bench (vref, startup, tc, psrr, loop, trim,
-  latch, op); benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`.
+- benches/: ngspice decks, one per bench (vref, startup, supply, tc, psrr,
+  loop, trim, latch, op, and pnp, pair and mirror for the drawn blocks);
+  benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`;
+  benches/crossings.toml holds the crossings of the specification's ranges.
+- layout/: the layout script, the centroid script and the view script.
 - samref/: the figures' measurements, the gm/ID table generator, the error
-  budget (doc/budget.rst) and the TC null sweep.
-- signoff/: samref.toml, the copy of the locked limits, and pending.
+  budget (doc/budget.rst), the TC null sweep and the crossings report.
+- signoff/: samref.toml and one configuration for each drawn block, the
+  copies of the locked limits, and pending.
 - tests/: pytest; own inputs in tests/cases, planted faults in tests/faults.
 - doc/: design_review.rst (the review table), design_notes.rst (design
-  failures, causes and fixes), budget.rst.
+  failures, causes and fixes), budget.rst, crossings.rst, and the layout views.
