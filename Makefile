@@ -17,7 +17,7 @@ SHELL := /bin/bash
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-.PHONY: all netlists layout views test check tcnull budget budget-check gmid corners mc crossings clean
+.PHONY: all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings clean
 
 all: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
@@ -40,6 +40,34 @@ $(LAYOUTS): layout/samref_layout.py
 
 views: layout
 	$(PYTHON) layout/views.py --layouts build/layout --out doc
+
+# The datasheet's plots, from the benches' own curves; a missed row is printed
+# by the runs and fails the target once the plots are drawn
+plots: netlists layout
+	status=0; \
+	$(SIGNOFF) sim signoff/samref.toml tc trim startup supply loop --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/plots/corners || status=1; \
+	$(SIGNOFF) sim signoff/samref.toml psrr --corner tt --at code=0,16,31 --samples 0 -j $(JOBS) --out build/plots/codes || status=1; \
+	$(SIGNOFF) sim signoff/samref.toml model --corner tt -j $(JOBS) --out build/plots/model || status=1; \
+	$(PYTHON) -m samref.plots --corners build/plots/corners --codes build/plots/codes --model build/plots/model --out doc; \
+	exit $$status
+
+# The error model at tt; seqparts saves its coefficients and types out the
+# sequencer bench's per-part tables from them
+model: netlists layout
+	$(SIGNOFF) sim signoff/samref.toml model --corner tt -j $(JOBS) --out build/model
+
+seqparts: model
+	$(PYTHON) -m samref.model --coefficients build/model/spec/model/tt/model_coefficients.json --save samref/data/model_coefficients_tt.json > /dev/null
+	$(PYTHON) -m samref.seqparts
+
+# The trim-search sequencer: reset test and self-checking bench in Icarus, and
+# the kit's stock OpenROAD flow
+seq:
+	rtl/tb/seq_reset.sh
+	rtl/tb/seq_bench.sh
+
+seq-flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,7 @@ if vref_op_v < 1.0
   quit 1
 end
 ac dec 20 10 10meg
+wrdata psrr.txt vdb(vref)
 meas ac gain_1k find vdb(vref) at=1e3
 let psrr_1k_db = -gain_1k
 print psrr_1k_db

@@ -465,3 +465,46 @@ Fix
   the corners run (18.6 us at worst in the crossings run). The sense copy
   still holds the node down while the core runs, so the idle current is
   unchanged (startup_idle_current 0.166 uA at fast_hot).
+
+27. The sequencer's flow stopped in clock-tree repair
+-----------------------------------------------------
+
+What failed
+  The first run of flow/run.sh stopped after clock-tree synthesis with
+  RSZ-0060 (maximum buffer count). Hold repair had found 80 endpoints short
+  by up to 0.87 ns and inserted 103 buffers without closing them.
+
+Cause
+  The SDC gave the 250 ns clock an uncertainty of 1 ns without naming the
+  check, so it applied to hold as well. Every register-to-register path and
+  every reset removal check then needed 1 ns of data delay, which a short
+  path between neighbouring flip-flops never has.
+
+Fix
+  The uncertainty is set for setup only, and the flow repairs hold with a
+  margin of 0.1 ns under the 5% derate. The next run closed with
+  0.107 ns of hold slack at the fast corner (a reset removal check) and
+  0.210 ns at the slow corner, with no route violation.
+
+28. The trimmed TC misses its stretch row
+-----------------------------------------
+
+What failed
+  The model bench gives a trimmed TC of 53.6, 54.0 and 53.7 ppm/C at tt,
+  slow_cold and fast_hot (99.87% of 10,000 parts), against the stretch row
+  trimmed_tc of 35 ppm/C. The median part is at 27.6 ppm/C, and the
+  untrimmed core at mid code at 22.5 ppm/C.
+
+Cause
+  The OTA offset (0.46 mV from the pair and 0.26 mV from the load, one sigma,
+  from the model's block benches) reaches VREF with a gain of 10 that does
+  not change with temperature, so it is a constant error. The trim corrects
+  it with R2, whose step is PTAT, and so leaves a slope of about the error
+  over 300 K: a 3 sigma offset of 16 mV at VREF adds about 45 ppm/C. With the
+  OTA offset left out, the same parts give 25.9 ppm/C. The mirror, pnp and
+  resistor errors are PTAT and trim out.
+
+Fix
+  None in this step, since the row gates nothing. The offset falls only with
+  the square root of the pair's and the load's area, so halving it takes
+  about four times their area. This was estimated, not simulated.

@@ -23,6 +23,10 @@ Runs named below:
   of benches/crossings.toml (doc/crossings.rst).
 - *analog runs*: ``signoff run`` on signoff/samref_pnp.toml,
   samref_ota_pair.toml and samref_mirror.toml.
+- *model bench*: ``python3 -m samref.model``, the model bench of
+  signoff/samref.toml at tt, slow_cold and fast_hot.
+- *seq_bench*, *seq_reset*, *seq_flow*: the sequencer's benches of
+  signoff/samref.toml (``make seq``, ``make seq-flow``).
 
 First review of the plan
 ------------------------
@@ -118,20 +122,24 @@ Second reading of the plan
        code down, and a trimmed row that takes the nearest code or the sigma
        about the mean does not see the offset.
      - serious
-     - Not built yet: the error model and the sequencer. Their pending rows
-       carry the rule: the comparator threshold half an LSB above 1.200 V,
-       the model using the sequencer's search rule, and trimmed_3sigma as
-       three times the RMS error from 1.200 V.
-     - Pending row trimmed_3sigma.
+     - The comparator threshold sits half an LSB above 1.200 V (1.201530 V
+       at tt), so the search picks the nearest code. The model trims each
+       part with the sequencer's own rule, and trimmed_3sigma is three times
+       the RMS error from 1.200 V.
+     - trimmed_3sigma (0.229, 0.230, 0.231% in the model bench);
+       tests/test_model.py (the known answer of 0.866 times the step, and
+       parts either side of the threshold); seq_bench checks that each of 50
+       parts from the model ends on the model's code.
    * - 3. The sequencer has no wait for VREF to start or to settle after a
        code change, so it can hold a wrong code.
      - serious
-     - Not built yet. The sequencer's pending row carries the rule: a
-       specified clock range, at least 50 us after the supply ramp before the
-       first decision, at least 5 us from each code change to its decision,
-       and a bench that includes VREF's start-up and settling. The start-up
-       bench already gives settling times up to 35 us after the ramp.
-     - Pending row sequencer_bench.
+     - The sequencer runs from 1 to 4 MHz and counts every wait at 4 MHz:
+       64 us after reset before the first decision and 8 us after each code
+       change. The bench drives it with each part's start-up delay (7 to
+       35 us) and settling time constant.
+     - sequencer_bench (0 failures at 4 and 1 MHz); the logic fault
+       tests/faults/seq_decision_sense_inverted.patch, caught by
+       sequencer_bench.
 
 Met in simulation
 -----------------
@@ -225,12 +233,13 @@ dips, at every trim code and in .noise.
      - serious
      - The LSB unit was shortened to 6.09 um, for a mean step of 0.2546% at
        tt while the span keeps its margin at every corner and crossing. The
-       decision bandwidth and the comparator's error are inputs of the error
-       model, which is not built yet.
+       sequencer decides on a 512 us majority count (977 Hz), and the error
+       model takes the comparator's error (0.2 mV rms) as a stated input.
      - trim_span, trim_step_max and trim_step_min at every corner (span
        7.853 to 7.918%, steps 0.246 to 0.267% in the corners run; span
-       7.778% at worst in the crossings run). The pending row
-       trimmed_3sigma.
+       7.778% at worst in the crossings run); trimmed_3sigma (0.229% at tt
+       in the model bench: quantisation 0.222%, with the step spread, the
+       decision noise and the comparator 0.229%).
    * - 4. VREF overshot to 1.49 to 1.63 V after 1 to 10 us ramps, and to
        1.77 to 1.89 V with up to 72 uA after a brown-out to half the supply.
      - serious for a brown-out comparator's reference
@@ -246,15 +255,16 @@ dips, at every trim code and in .noise.
    * - 5. Low-frequency noise ten times the reference design's: 89 uVrms
        from 0.1 to 10 Hz, mostly Q1 and Q2 flicker.
      - minor
-     - None in this step: no row limits it, and lowering it takes pnp area.
-       The datasheet will give both noise bands from .noise.
-     - The pending row datasheet.
+     - None: no row limits it, and lowering it takes pnp area. The datasheet
+       gives both noise bands from .noise.
+     - The model bench's .noise of the whole circuit (89.0 uVrms from 0.1 to
+       10 Hz and 420 uVrms from 10 Hz to 100 kHz at tt); the datasheet.
 
 Review of the revised plan
 --------------------------
 
-Cases 2 to 4. Case 1, on the sequencer's decisions, goes with the
-sequencer.
+A reading of the specification, the locked limits and the revised plan,
+with cases worked by hand.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +274,17 @@ sequencer.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - 1. A decision filtered to 1 kHz and taken 5 us after a code change
+       sees the previous code, so every part would end at 00000 or 11111
+       while a model on settled values still reads 0.22%.
+     - serious
+     - Each decision begins after the settling wait, over a freshly cleared
+       majority count of 2048 comparator samples (512 us at 4 MHz, a noise
+       bandwidth of 977 Hz), and no count carries across a code change. The
+       model draws the noise within that bandwidth on each decision.
+     - sequencer_bench, whose VREF follows each part's start-up and
+       settling, and which checks the wait before every code change;
+       trimmed_3sigma.
    * - 2. Lowering the mirror's VDSAT to mend PSRR at code 31 lifts the
        mirror's share of the untrimmed spread in proportion to gm/ID, to
        about 2.04% at 3 sigma.

@@ -1,0 +1,35 @@
+* One mismatch sample of each block, biased at the core's operating point
+* The error model instances each of these many times in one deck, so that every
+* copy draws its own mismatch. The .params come from the model's run of the core.
+
+* OTA pair: tail from a current source, gates on shared sources, drains held
+.subckt model_pair_sample vdd ga gb da db
+itail vdd t {pair_tail}
+xdut t ga gb da db samref_ota_pair
+.ends model_pair_sample
+
+* OTA load: half the tail into the diode side, the output side held at OUT
+.subckt model_load_sample vdd vg da out
+ida vdd da {pair_tail/2}
+xdut da out vg 0 samref_ota_load
+.ends model_load_sample
+
+* Mirror: the branch current into P0, the three drains held
+.subckt model_mirror_sample vdd d1 d2 d3
+iref vg 0 {branch}
+xdut vdd vg d1 d2 d3 samref_mirror
+.ends model_mirror_sample
+
+* pnp array: the branch current into each emitter
+.subckt model_pnp_sample e1 e2 e3
+ie1 0 e1 {branch}
+ie2 0 e2 {branch}
+ie3 0 e3 {branch}
+xdut e1 e2 e3 0 samref_pnp
+.ends model_pnp_sample
+
+* Resistors: R2 with every trim segment in (no switches), R1 and Rs.
+* Rd1 is shorted end to end and Rd2 tied to B, so each held pin carries one resistor.
+.subckt model_res_sample vbg e3 b e2 hold
+xdut hold hold b b e2 vbg t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 0 samref_res
+.ends model_res_sample

@@ -1,0 +1,308 @@
+SAMREF datasheet
+================
+
+SAMREF is a trimmed 1.2 V bandgap voltage reference for the ADC and brown-out
+comparators of a SKY130 microcontroller. A self-biased pnp core with a
+single-stage OTA sets VREF directly at the bandgap node. A 5-bit trim of R2,
+set once at 27 C by an on-chip trim-search sequencer, moves VREF over about 8%
+in steps near 0.25%. The core draws about 9.4 uA at 1.8 V and 27 C.
+
+Every figure names its source and its run:
+
+- *model*: the error and noise model, ``python3 -m samref.model`` (the model
+  bench of signoff/samref.toml), at tt and 27 C.
+- *extracted*: transistor-level runs with the pnp array, the OTA pair and the
+  mirror extracted from their layouts (capacitance only) and the other blocks
+  from the schematic, with junction areas and estimated wire loads. Runs:
+  *corners* (``make corners``, tt, slow_cold and fast_hot), *crossings*
+  (``make crossings``, eight crossings of the ranges, doc/crossings.rst) and
+  *mismatch* (``make mc``, 100 samples at tt).
+- *layout*: ``signoff run`` on the configuration of each drawn block.
+- *logic*: the sequencer's benches in Icarus and its stock OpenROAD flow.
+
+Pins
+----
+
+==========  =========  ==========================================================
+Pin         Direction  Description
+==========  =========  ==========================================================
+VDD         supply     1.62 to 1.98 V
+VSS         ground     substrate and pnp collectors
+VREF        output     1.200 V after trim, about 250 kOhm, load up to 2 pF
+TRIM[4:0]   input      static trim code, CMOS levels on VDD, 10000 is mid code
+==========  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+====================  ==================  ===========================================
+Quantity              Range               Note
+====================  ==================  ===========================================
+supply VDD            1.62 to 1.98 V
+temperature           -40 to 125 C        junction
+load on VREF          up to 2 pF          a resistive load shifts VREF, which the
+                                          trim takes out only at its own load
+trim                  once, at 27 C       the sequencer's clock and timing below
+====================  ==================  ===========================================
+
+The corners of every table: tt (1.8 V, 27 C), slow_cold (ss, high
+resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors
+and capacitors, 1.98 V, 125 C). The crossings add ss and ff at the opposite
+supply and temperature ends, and the passive corners against the opposite
+transistor corners.
+
+Electrical characteristics
+--------------------------
+
+Typical is tt. Worst is the worst of the corners and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 10 12 26
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Source and run
+   * - VREF at mid code, untrimmed (V)
+     - 1.176 to 1.224
+     - 1.2001
+     - 1.1955
+     - extracted; corners, crossings
+   * - Untrimmed 3 sigma of VREF at 27 C (%)
+     - at most 2
+     - 1.60
+     -
+     - extracted with mismatch; mismatch run (sigma/mean 0.00533)
+   * - Untrimmed 3 sigma of VREF at 27 C (%)
+     - at most 2
+     - 1.550
+     -
+     - model
+   * - 3 sigma of VREF at 27 C after trim (%)
+     - at most 0.25
+     - 0.229
+     -
+     - model
+   * - 3 sigma of VREF at 27 C after trim (%), model at slow_cold and
+       fast_hot
+     - at most 0.25
+     -
+     - 0.231
+     - model
+   * - Box TC after trim, 99.87% of parts (ppm/C)
+     - 35 (stretch)
+     - 53.6, missed
+     - 54.0
+     - model
+   * - Box TC after trim, median part (ppm/C)
+     -
+     - 27.6
+     -
+     - model
+   * - Box TC at mid code, -40 to 125 C (ppm/C)
+     - at most 80
+     - 22.5
+     - 24.2
+     - extracted; corners, crossings
+   * - PSRR at 1 kHz, 2 pF, codes 0, 16 and 31 (dB)
+     - at least 45
+     - 53.5
+     - 48.7
+     - extracted; corners, crossings
+   * - Loop phase margin, 2 pF (degrees)
+     - at least 55
+     - 65.2
+     - 58.0
+     - extracted; corners, crossings
+   * - Loop crossover (kHz)
+     -
+     - 74
+     - 47 to 108
+     - extracted; corners, crossings
+   * - Supply current (uA)
+     - at most 30 at tt
+     - 9.37
+     - 13.82
+     - extracted; corners, crossings
+   * - Start-up current left on (uA)
+     - at most 0.3
+     - 0.109
+     - 0.182
+     - extracted; corners, crossings
+   * - VREF noise, 0.1 to 10 Hz (uVrms)
+     -
+     - 89.0
+     - 93.9
+     - .noise of the whole circuit in the model bench, 2 pF load
+   * - VREF noise, 10 Hz to 100 kHz (uVrms)
+     -
+     - 420
+     - 420
+     - same
+
+Trim
+----
+
+R2 carries segments of 1, 2, 4, 8 and 16 LSB next to VREF. A bit at 0
+closes the lvt switch across its segment, so VREF rises with the code. Rd1
+and Rd2 carry copies of the segments on the same bits, so the supply
+rejection holds at every code. The trim is judged at 27 C.
+
+=================================  ===============  =======  =======  =====================
+Parameter                          Limit            Typical  Worst    Source and run
+=================================  ===============  =======  =======  =====================
+span, code 0 to 31 (%)             at least 7.75    7.893    7.778    extracted; corners,
+                                                                      crossings
+largest step (%)                   at most 0.3      0.264    0.267    same
+smallest step (%)                  at least 0.2     0.246    0.246    same
+VREF at code 0 (V)                                  1.1512            extracted; corners
+VREF at code 31 (V)                                 1.2459            extracted; corners
+=================================  ===============  =======  =======  =====================
+
+.. image:: plot_trim.png
+
+Start-up and supply disturbance
+-------------------------------
+
+The start-up sources current into OUT until an NMOS copy of N0 conducts. A
+load clamp holds OUT within about 70 mV of the OTA's load diode while the
+tail charges, and a supply-drop detector empties OUT when VDD falls about
+0.7 V, so the core restarts through the start-up when the supply returns.
+The supply bench dips VDD to half the supply and to 0 V with 1 us edges,
+each dip held 10 us.
+
+================================================  ===========  =======  ===========  ====================
+Parameter                                         Limit        Typical  Worst        Source and run
+================================================  ===========  =======  ===========  ====================
+settled within 1% after a 10 us ramp (us)         at most 50   18.2     34.6         extracted; corners,
+                                                                                     crossings
+VREF peak after the ramp (V)                      at most 1.32 1.218    1.257        same
+VREF peak after a dip (V)                         at most 1.32 1.270    1.354,       same
+                                                                        missed
+back within 1% after a dip (us)                   at most 20   12.0     19.4         same
+VREF after a start from the high-current state    1.176 to     1.2001   1.1955       same
+(V)                                               1.224
+================================================  ===========  =======  ===========  ====================
+
+The peak after a dip to half the supply exceeds 1.32 V at fast_hot (1.353 V)
+and at two crossings, in the restart that the supply-drop reset begins. It
+is open in signoff/pending, with the attempts in the design notes ("VREF
+overshoots after a dip to half the supply").
+
+.. image:: plot_startup.png
+
+Frequency response
+------------------
+
+.. image:: plot_psrr.png
+
+.. image:: plot_loop.png
+
+.. image:: plot_tc.png
+
+Trim-search sequencer
+---------------------
+
+The sequencer (rtl/samref_seq.sv, with the synchroniser rtl/samref_sync.sv)
+runs a five-step binary search from the MSB on the comparator's decision. For
+each bit it sets the bit, waits for VREF to settle, counts the comparator's
+samples at 1 over a freshly cleared window, and clears the bit when more than
+half were at 1, that is when VREF was above the threshold. The comparator's
+threshold must sit half an LSB above 1.200 V (1.201530 V at tt), so the
+search ends on the code nearest 1.200 V. No count carries across a code
+change. The comparator itself is not part of this IP.
+
+=========  =========  =================================================================
+Port       Direction  Description
+=========  =========  =================================================================
+clk        input      1 to 4 MHz
+rst_n      input      active low, asserts asynchronously, released through two flip-flops
+cmp        input      1 when VREF is above the threshold, asynchronous, two-flop synchroniser
+trim[4:0]  output     trim code to TRIM[4:0], 10000 in reset and during the first wait
+done       output     1 once the fifth decision is taken, the code is then held until reset
+=========  =========  =================================================================
+
+Every wait is counted in clocks at the fastest clock, so a slower clock only
+lengthens it.
+
+==================================================  ======  ========  =========
+Step                                                Clocks  At 4 MHz  At 1 MHz
+==================================================  ======  ========  =========
+wait after reset for VREF to start                  256     64 us     256 us
+wait after each code change                         32      8 us      32 us
+decision window, majority count                     2048    512 us    2.05 ms
+done after reset release                            10631   2.66 ms   10.6 ms
+==================================================  ======  ========  =========
+
+The 512 us window gives a noise bandwidth of 977 Hz at 4 MHz, which the
+error model assumes, and less at slower clocks.
+
+=========================================  ===============  ===============  ==========================
+Figure                                     Limit            Value            Source and run
+=========================================  ===============  ===============  ==========================
+failures of the self-checking bench        0                0                logic; seq_bench, 50 parts
+                                                                             from the model, 4 and 1 MHz
+unknown outputs after reset                0                0                logic; seq_reset, Icarus
+setup slack, slow corner (ns)              at least 0       196.98           logic; seq_flow
+hold slack, slow corner (ns)               at least 0       0.210            logic; seq_flow
+setup slack, fast corner (ns)              at least 0       198.35           logic; seq_flow
+hold slack, fast corner (ns)               at least 0       0.107            logic; seq_flow
+route violations                           0                0                logic; seq_flow
+area (um2), cells                                           2347, 289        logic; seq_flow
+=========================================  ===============  ===============  ==========================
+
+The flow is the kit's stock OpenROAD flow on sky130hd with a 250 ns clock and
+a 5% derate. The kit's cell library has no view at 125 C or 1.98 V, so the
+slow corner is ss at 100 C and 1.60 V and the fast corner ff at -40 C and
+1.95 V.
+
+Accuracy after trim
+-------------------
+
+The error model draws 10,000 parts with their device errors from mismatch
+runs of the blocks, carries them to VREF with sensitivities from perturbation
+runs of the whole circuit, and trims each part with the sequencer's search
+(doc/model.rst). The comparator's threshold error is a stated input of
+0.2 mV rms, and VREF's noise within the 977 Hz decision bandwidth,
+137 uVrms at tt, is drawn on each decision.
+
+===============================================  ========  ========  =========  ========
+Figure (model, 27 C)                             tt        slow_cold fast_hot   Limit
+===============================================  ========  ========  =========  ========
+untrimmed 3 sigma (%)                            1.550     1.558     1.540      2
+trimmed 3 sigma, RMS error from 1.200 V (%)      0.229     0.230     0.231      0.25
+box TC after trim, 99.87% of parts (ppm/C)       53.6      54.0      53.7       35
+===============================================  ========  ========  =========  ========
+
+At tt the quantisation alone gives 0.222%, the spread of the steps brings it to
+0.222%, the decision noise to 0.224% and the comparator's error to 0.229%. The
+model's untrimmed spread is 0.97 of the transistors' (1.60% in the mismatch
+run). The TC after trim misses the stretch limit: the OTA offset is a
+constant error that the trim takes out with a PTAT step, which leaves a slope
+(design notes, "The trimmed TC misses its stretch row").
+
+.. image:: plot_model.png
+
+Drawn blocks
+------------
+
+=================  ==========================  =============  ======================  ==========  ============
+Block              Row                         Limit          tt / slow_cold /        Area (um2)  Source
+                                                              fast_hot
+=================  ==========================  =============  ======================  ==========  ============
+samref_pnp         dvbe_ratio, Q2 against Q1   1.0 to 1.03    1.0123 / 1.0118 /       1053.7      layout
+                                                              1.0139
+samref_ota_pair    gm of the pair (uS)         at least 3.5   4.77 / 5.35 / 4.11      3070.2      layout
+samref_mirror      spread of the outputs (%)   at most 0.3    0 / 0 / 0               3983.4      layout
+=================  ==========================  =============  ======================  ==========  ============
+
+Each block passes DRC in Magic and KLayout and LVS in netgen, and its matched
+groups share one centroid in the drawn GDS (offset 0 um, at most 0.01).
+
+.. image:: layout_samref_pnp.png
+
+.. image:: layout_samref_ota_pair.png
+
+.. image:: layout_samref_mirror.png

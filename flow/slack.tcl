@@ -1,0 +1,18 @@
+# SIGN-OFF CORNERS
+define_corners slow fast
+foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
+foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(RESULTS_DIR)/6_final.sdc
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# WORST SLACK
+foreach corner {slow fast} {
+    foreach {check min_max} {setup max hold min} {
+        puts "${check}_slack_${corner}_ns = [format %.4f [worst_slack -corner $corner -$min_max]]"
+    }
+}

@@ -1,0 +1,171 @@
+import json
+import math
+import pathlib
+
+import numpy
+import pytest
+
+from samref import model, seqparts
+from samref.measure import box_tc_ppm
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def part_levels():
+    lines = [line for line in (CASES / "model_search_part.txt").read_text().splitlines() if not line.startswith("#")]
+    return numpy.array([float(field) for field in lines[0].split()])
+
+
+# QUANTISATION
+
+@pytest.mark.parametrize("step_v", [2.5e-3, 3.06e-3])
+def test_even_spread_over_equal_steps_gives_0_866_of_the_step(step_v):
+    # Parts spread evenly over eight steps either side of the target, no other error
+    offsets = numpy.linspace(-8 * step_v, 8 * step_v, 16001)
+    levels = model.TARGET_V + offsets[:, None] + step_v * (numpy.arange(model.CODES) - model.MID_CODE)
+    codes = model.search(levels, model.TARGET_V + step_v / 2)
+    errors = levels[numpy.arange(len(levels)), codes] - model.TARGET_V
+    expected = 100 * math.sqrt(3) / 2 * step_v / model.TARGET_V
+    assert model.trimmed_three_sigma_pct(errors) == pytest.approx(expected, rel=2e-3)
+
+
+# SEARCH RULE
+
+def test_search_takes_the_highest_code_at_or_below_the_threshold():
+    levels = part_levels()
+    assert levels[16] < model.threshold_v() < levels[17]
+    assert model.search(levels, model.threshold_v())[0] == 16
+
+
+def test_search_keeps_a_bit_whose_level_equals_the_threshold():
+    levels = part_levels()
+    assert model.search(levels, levels[17])[0] == 17
+    assert model.search(levels, levels[17] - 1e-7)[0] == 16
+
+
+def test_search_follows_the_threshold_up_and_down():
+    levels = part_levels()
+    assert model.search(levels, levels[5] + 1e-4)[0] == 5
+    assert model.search(levels, levels[26] + 1e-4)[0] == 26
+    assert model.search(levels, levels[0] - 1e-3)[0] == 0
+    assert model.search(levels, levels[31] + 1e-3)[0] == 31
+
+
+def test_search_decision_noise_acts_on_each_decision():
+    levels = part_levels()
+    quiet = numpy.zeros((1, model.BITS))
+    # A large positive error on the first decision only clears the MSB
+    loud = quiet.copy()
+    loud[0, 0] = 1.0
+    assert model.search(levels, model.threshold_v(), quiet)[0] == 16
+    assert model.search(levels, model.threshold_v(), loud)[0] == 15
+
+
+# BLOCK STATISTICS
+
+def test_mirror_shares_separate_the_master_from_the_outputs():
+    rng = numpy.random.default_rng(5)
+    own = numpy.array([0.004, 0.002, 0.003, 0.001])
+    devices = rng.normal(0, 1, (40000, 4)) * own
+    outputs = devices[:, 1:] - devices[:, :1]
+    assert model.mirror_shares(outputs) == pytest.approx(list(own), rel=0.03)
+
+
+def test_unit_is_share_of_eight_against_one():
+    rng = numpy.random.default_rng(6)
+    units = rng.normal(0, 0.0025, (40000, 10))
+    group = units[:, 1:9].mean(axis=1) - units[:, 0]
+    single = units[:, 9] - units[:, 0]
+    assert model.unit_is_share(group, single) == pytest.approx(0.0025, rel=0.02)
+    assert model.unit_is_share(group, single, units=1) < 0.0025 * 0.9
+
+
+# BOX TC AND NOISE BANDS
+
+def test_box_tc_of_the_model_matches_the_bench_measure():
+    curves = numpy.array([
+        1.2 * (1 + 30e-6 * (model.TEMPERATURES_C - 27)),
+        1.2 - 2e-6 * (model.TEMPERATURES_C - 42.5) ** 2,
+    ])
+    assert model.TEMPERATURES_C[model.INDEX_27] == 27
+    for curve, tc in zip(curves, model.box_tc_ppm(curves)):
+        assert tc == pytest.approx(box_tc_ppm(list(model.TEMPERATURES_C), list(curve)), rel=1e-9)
+
+
+def test_band_rms_of_white_noise():
+    frequency = numpy.geomspace(0.1, 1e5, 121)
+    density = numpy.full_like(frequency, 10e-9)
+    assert model.band_rms(frequency, density, 10, 1e5) == pytest.approx(10e-9 * math.sqrt(1e5 - 10), rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.band_rms(frequency, density, 0.01, 10)
+
+
+# BENCH OUTPUT
+
+@pytest.mark.parametrize("name", ["model_wrdata_short_row.txt", "model_wrdata_text.txt", "wrdata_nan.txt", "no_such_file.txt"])
+def test_garbled_or_missing_bench_output_fails(name):
+    with pytest.raises(model.ModelError):
+        model.read_table(CASES / name, 2)
+
+
+def test_bench_output_with_the_wrong_row_count_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 1.8 1.2 1.8 0.7\n 1.8 1.2 1.8 0.7\n")
+    with pytest.raises(model.ModelError):
+        model.read_table(path, 2, rows=1)
+    scale, table = model.read_table(path, 2)
+    assert table.shape == (2, 2)
+
+
+def test_model_fails_without_figures_on_garbled_coefficients(capsys):
+    assert model.main(["--coefficients", str(CASES / "model_coefficients_truncated.json")]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_model_fails_without_a_run_folder(capsys, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_model_fails_on_coefficients_that_lack_a_section(tmp_path, capsys):
+    coefficients = json.loads(model.COEFFICIENTS.read_text())
+    del coefficients["noise"]
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps(coefficients))
+    assert model.main(["--coefficients", str(path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# PARTS FOR THE SEQUENCER BENCH
+
+def test_parts_rise_with_the_code_and_carry_the_rule_s_code():
+    parts = model.part_tables(5, 11)
+    assert len(parts) == 5
+    for part in parts:
+        levels = numpy.array(part["levels_v"])
+        assert len(levels) == model.CODES
+        assert numpy.all(numpy.diff(levels) > 0)
+        assert part["expected_code"] == model.search(levels, model.threshold_v())[0]
+        assert model.STARTUP_US[0] <= part["startup_us"] <= model.STARTUP_US[1]
+        assert part["tau_us"] > 0
+
+
+def test_committed_part_table_matches_its_generator(tmp_path):
+    output = tmp_path / "seq_parts.txt"
+    assert seqparts.main(["-o", str(output)]) == 0
+    assert output.read_text() == (CASES / "seq_parts.txt").read_text()
+
+
+def test_model_prints_each_row_figure_once_from_saved_coefficients(capsys):
+    assert model.main(["--coefficients", str(model.COEFFICIENTS), "--samples", "2000"]) == 0
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in printed]
+    for name in ("untrimmed_3sigma_pct", "trimmed_3sigma_pct", "trimmed_tc_ppm", "comparator_sigma_mv",
+                 "noise_01_10hz_uvrms", "noise_10hz_100khz_uvrms"):
+        assert names.count(name) == 1
+    values = dict(printed)
+    assert 1.0 < float(values["untrimmed_3sigma_pct"]) < 2.0
+    assert 0.2 < float(values["trimmed_3sigma_pct"]) < float(values["untrimmed_3sigma_pct"])

@@ -3,7 +3,8 @@
 SAMREF is a trimmed 1.2 V bandgap voltage reference for the ADC and brown-out
 comparators of a SKY130 microcontroller. It runs from 1.62 to 1.98 V over -40 to
 125 C, draws about 9.4 uA at 1.8 V and 27 C, and is trimmed once at 27 C through
-five pins, TRIM[4:0] (10000 is mid code). It is designed at transistor level on
+five pins, TRIM[4:0] (10000 is mid code), whose code a trim-search sequencer
+in SystemVerilog finds with a binary search on a comparator. It is designed at transistor level on
 the sky130A kit in hand-written SPICE. The three matched blocks, the pnp array,
 the OTA input pair and the PMOS mirror, are drawn by one gdstk script and
 simulated extracted in every whole-circuit bench; the other blocks are
@@ -69,6 +70,10 @@ the largest offset between the centroids of the matched groups.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every figure with its source and run,
+the pins, the sequencer's ports and timing, and the main curves. The table
+below follows it.
+
 Every whole-circuit figure below comes from transistor-level runs with the pnp
 array, the OTA pair and the mirror extracted from their layouts (capacitance
 only) and the other blocks from the schematic, with junction areas and
@@ -77,7 +82,9 @@ slow_cold and fast_hot, no mismatch); *crossings* is `make crossings` (each
 bench once at eight crossings of the specification's ranges, at codes 0, 16
 and 31 where the code bears on the figure; doc/crossings.rst); *mismatch* is
 `make mc` (the vref bench at tt with 100 samples); *budget* is
-`make budget-check`. The corners are those of the locked limits: tt (1.8 V,
+`make budget-check`; *model* is the model bench (`python3 -m samref.model`,
+doc/model.rst) at each corner; *logic* is the sequencer's benches (`make seq`,
+`make seq-flow`). The corners are those of the locked limits: tt (1.8 V,
 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and
 fast_hot (ff, low resistors and capacitors, 1.98 V, 125 C). The trim rows are
 judged at 27 C at each corner.
@@ -105,7 +112,12 @@ judged at 27 C at each corner.
 | largest trim step at 27 C (%) | at most 0.3 | 0.264 | 0.267 | 0.266 | 0.267 | corners, crossings |
 | smallest trim step at 27 C (%) | at least 0.2 | 0.246 | 0.251 | 0.254 | 0.248 | corners, crossings |
 | VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1964 | 1.1955 | corners, crossings |
-| 3 sigma after trim; trimmed TC | 0.25%; 35 ppm/C (stretch) | not built | | | | the error model is not built yet |
+| untrimmed 3 sigma of VREF (%) | at most 2 | 1.550 | 1.558 | 1.540 | | model (0.97 of the mismatch run) |
+| 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.229 | 0.230 | 0.231 | | model |
+| box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **53.6, missed** | 54.0 | 53.7 | | model |
+| VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.0; 420 | 83.7; 417 | 93.9; 414 | | model (.noise of the whole circuit) |
+| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 50 parts from the model, 4 and 1 MHz) |
+| sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.98, 0.210, 198.35, 0.107; 0 | | | | logic (stock OpenROAD flow, sky130hd) |
 
 The drawn blocks, each from `signoff run` on its own configuration (DRC in
 Magic and KLayout, LVS in netgen, the row simulated on the extracted block):
@@ -127,10 +139,9 @@ held 10 us. After the dip to half the core is reset by the start-up's
 supply-drop detector and restarts; that restart still peaks at 1.353 V at
 fast_hot, which stays open in signoff/pending (design notes, "VREF overshoots after a dip to half the supply").
 
-What is not built or run yet stands in signoff/pending, which `make check`
-prints: the error model and its rows, the trim-search sequencer and its flow,
-the model's circuit fault and the logic fault, and the datasheet. The VREF peak after a dip to half the supply is
-missed at fast_hot and listed there too.
+What is not met stands in signoff/pending, which `make check` prints: the
+VREF peak after a dip to half the supply, missed at fast_hot, and the stretch
+row trimmed_tc, which gates nothing.
 
 ## Commands
 
@@ -142,8 +153,10 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 `.ci/run` installs what the checks use and calls `make check`, which draws the
 layouts before it runs the four configurations. Other targets: `make layout`,
 `make views`, `make corners`, `make crossings` (doc/crossings.rst), `make mc`,
-`make tcnull`, `make budget`, `make budget-check`, `make gmid` (the gm/ID
-tables in samref/data).
+`make model`, `make seqparts` (the sequencer bench's parts, from the model's
+coefficients at tt), `make seq`, `make seq-flow`, `make plots` (the
+datasheet's plots), `make tcnull`, `make budget`, `make budget-check`,
+`make gmid` (the gm/ID tables in samref/data).
 
 ## Tools the project needs
 
@@ -152,8 +165,11 @@ tables in samref/data).
 - ngspice 45, and the sky130A kit under `$PDK_ROOT`.
 - Magic, netgen and KLayout, which `signoff run` calls for DRC, LVS and
   extraction of the drawn blocks.
+- Icarus Verilog (the sequencer's benches), and Yosys and OpenROAD with
+  OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's stock flow).
 - Python 3.11 with numpy, pytest, gdstk (the layout script) and the klayout
-  module (the centroid script); make and patch.
+  module (the centroid script); matplotlib 3.10.8 for `make plots` only;
+  make and patch.
 
 ## Layout of the repository
 
@@ -161,12 +177,18 @@ tables in samref/data).
 - benches/: ngspice decks, one per bench (vref, startup, supply, tc, psrr,
   loop, trim, latch, op, and pnp, pair and mirror for the drawn blocks);
   benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`;
-  benches/crossings.toml holds the crossings of the specification's ranges.
+  benches/model_blocks.spice and model_core.spice are the model's block and
+  core decks; benches/crossings.toml holds the crossings of the
+  specification's ranges.
 - layout/: the layout script, the centroid script and the view script.
+- rtl/: the trim-search sequencer and its synchroniser, with the Icarus
+  benches in rtl/tb/; flow/: the stock-flow script and its constraints.
 - samref/: the figures' measurements, the gm/ID table generator, the error
-  budget (doc/budget.rst), the TC null sweep and the crossings report.
+  budget (doc/budget.rst), the error model (doc/model.rst) and the sequencer
+  bench's part tables, the TC null sweep, the crossings report and the plots.
 - signoff/: samref.toml and one configuration for each drawn block, the
   copies of the locked limits, and pending.
 - tests/: pytest; own inputs in tests/cases, planted faults in tests/faults.
-- doc/: design_review.rst (the review table), design_notes.rst (design
-  failures, causes and fixes), budget.rst, crossings.rst, and the layout views.
+- doc/: datasheet.rst, design_review.rst (the review table), design_notes.rst
+  (design failures, causes and fixes), budget.rst, model.rst, crossings.rst,
+  the plots and the layout views.
