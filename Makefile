@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = vref startup supply tc psrr loop trim latch
+BENCHES = vref startup supply supply_step tc psrr loop trim latch
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS = samref_pnp samref_ota_pair samref_mirror
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
@@ -90,7 +90,7 @@ corners: netlists layout
 crossings: netlists layout
 	mkdir -p build/crossings
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml vref startup supply tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid | tee build/crossings/mid.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml vref startup supply supply_step tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid | tee build/crossings/mid.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml psrr loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
 	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/trim.log -o doc/crossings.rst; \

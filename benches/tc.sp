@@ -3,11 +3,9 @@ SAMREF VREF from -40 to 125 C at mid code
 .include ../spice/samref.spice
 
 vsup vdd 0 {vdd}
-rt4 vdd trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
+
+* TRIM PINS
+.include trim_pins.spice
 
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p

@@ -43,8 +43,8 @@ sizes, currents and design gm/ID.
 
 The gm/ID tables in samref/data come from ``python3 -m samref.gmid``. It runs
 one ngspice DC sweep of pfet_01v8, pfet_01v8_lvt and nfet_01v8 at tt and
-27 C, with W = 10 um, L from 2 to 20 um, |VDS| = 0.6 V and VSB = 0. The
-vgs_v column holds |VGS|. The lookup uses the part of each curve above its
+27 C, with W = 10 um, L from 2 to 20 um, ``|VDS|`` = 0.6 V and VSB = 0. The
+vgs_v column holds ``|VGS|``. The lookup uses the part of each curve above its
 gm/ID peak, and keeps the lower-VGS branch where the pfet_01v8 card shows a
 small rise of gm/ID near 0.95 V.
 

@@ -26,22 +26,23 @@ ff_cold_high_passives_high  ff       1.98     -40              high       high
 Rows
 ----
 
-- tc_mid_code, met on the schematic: 24.226 ppm/C (at most 80) at ff_hot_low; 8 values from 22.395 to 24.226
+- tc_mid_code, met on the schematic: 24.2243 ppm/C (at most 80) at ff_hot_low; 8 values from 22.395 to 24.224
 - startup_time, met on the schematic: 31.124 us (at most 50) at ss_cold_low_passives_low; 8 values from 9.104 to 31.124
-- supply_current, met on the schematic: 13.81526 uA (at most 30) at ss_hot_low_passives_low; 8 values from 6.6293 to 13.815
+- supply_current, met on the schematic: 13.81527 uA (at most 30) at ss_hot_low_passives_low; 8 values from 6.6293 to 13.815
 - vref_typical, met on the schematic: 1.1955 V (at least 1.194, at most 1.206) at ss_hot_low; 8 values from 1.1955 to 1.1966
 - vref_corners, met on the schematic: 1.1955 V (at least 1.176, at most 1.224) at ss_hot_low; 8 values from 1.1955 to 1.1966
-- startup_idle_current, met on the schematic: 0.1817568 uA (at most 0.3) at ff_cold_high; 8 values from 0.066686 to 0.18176
+- startup_idle_current, met on the schematic: 0.181896 uA (at most 0.3) at ff_cold_high; 8 values from 0.066903 to 0.1819
 - latch_recovery, met on the schematic: 1.1955 V (at least 1.176, at most 1.224) at ss_hot_low; 8 values from 1.1955 to 1.1966
 - startup_final, met on the schematic: 1.1955 V (at least 1.176, at most 1.224) at ss_hot_low; 8 values from 1.1955 to 1.1966
 - startup_peak, met on the schematic: 1.24813 V (at most 1.32) at ff_hot_low; 8 values from 1.2069 to 1.2481
-- supply_peak, missed on the schematic: 1.35347 V (at most 1.32) at ss_cold_high; 8 values from 1.216 to 1.3535, 2 outside
-- supply_return, met on the schematic: 18.56 us (at most 20) at ss_hot_low; 8 values from 9.2 to 18.56
+- supply_peak, missed on the schematic: 1.33693 V (at most 1.32) at ff_hot_high_passives_high; 8 values from 1.1993 to 1.3369, 1 outside
+- supply_return, met on the schematic: 18.8 us (at most 20) at ss_hot_low; 8 values from 8.96 to 18.8
+- supply_step_min, met on the schematic: 1.15917 V (at least 1.14) at ff_hot_high_passives_high; 8 values from 1.1592 to 1.1961
 - supply_final, met on the schematic: 1.1955 V (at least 1.176, at most 1.224) at ss_hot_low; 8 values from 1.1955 to 1.1966
-- psrr_1k, met on the schematic: 49.01018 dB (at least 45) at ss_hot_low_passives_low code=31.0; 24 values from 49.01 to 54.856
+- psrr_1k, met on the schematic: 49.01049 dB (at least 45) at ss_hot_low_passives_low code=31.0; 24 values from 49.01 to 54.856
 - phase_margin, met on the schematic: 58.1643 degrees (at least 55) at ss_hot_low_passives_low code=16.0; 24 values from 58.164 to 71.394
-- psrr_trim_ends, met on the schematic: 49.01018 dB (at least 45) at ss_hot_low_passives_low code=31.0; 24 values from 49.01 to 54.856
-- psrr_trim_ends_hot_low_supply, met on the schematic: 49.01018 dB (at least 45) at ss_cold_low_passives_low code=31.0 temp=125 vdd=1.62; 24 values from 49.01 to 53.692
+- psrr_trim_ends, met on the schematic: 49.01049 dB (at least 45) at ss_hot_low_passives_low code=31.0; 24 values from 49.01 to 54.856
+- psrr_trim_ends_hot_low_supply, met on the schematic: 49.01049 dB (at least 45) at ss_cold_low_passives_low code=31.0 temp=125 vdd=1.62; 24 values from 49.01 to 53.701
 - trim_span, met on the schematic: 7.77783 % (at least 7.75) at ss_cold_low_passives_low temp=27; 8 values from 7.7778 to 7.9737
 - trim_step_max, met on the schematic: 0.267064 % (at most 0.3) at ss_hot_low temp=27; 8 values from 0.26217 to 0.26706
 - trim_step_min, met on the schematic: 0.24812 % (at least 0.2) at ss_cold_low_passives_low temp=27; 8 values from 0.24812 to 0.25385
@@ -52,14 +53,14 @@ Bench vref
 ==========================  ============  ======  ======  ==========
 crossing                    conditions    vref_v  idd_ua  startup_ua
 ==========================  ============  ======  ======  ==========
-ss_hot_low                  corner's own  1.1955  10.362  0.066686
-ff_hot_low                  corner's own  1.1956  13.644  0.099344
-ff_cold_high                corner's own  1.1962  8.7848  0.18176
-ss_cold_high                corner's own  1.1963  6.6848  0.14293
-ss_cold_low_passives_low    corner's own  1.1955  8.775   0.069662
-ss_hot_low_passives_low     corner's own  1.1961  13.815  0.071502
-ff_hot_high_passives_high   corner's own  1.1963  10.331  0.15921
-ff_cold_high_passives_high  corner's own  1.1966  6.6293  0.17621
+ss_hot_low                  corner's own  1.1955  10.362  0.066903
+ff_hot_low                  corner's own  1.1956  13.643  0.098416
+ff_cold_high                corner's own  1.1962  8.7848  0.1819
+ss_cold_high                corner's own  1.1963  6.6848  0.1431
+ss_cold_low_passives_low    corner's own  1.1955  8.775   0.069795
+ss_hot_low_passives_low     corner's own  1.1961  13.815  0.071664
+ff_hot_high_passives_high   corner's own  1.1963  10.33   0.15825
+ff_cold_high_passives_high  corner's own  1.1966  6.6293  0.1764
 ==========================  ============  ======  ======  ==========
 
 Bench startup
@@ -84,15 +85,31 @@ Bench supply
 ==========================  ============  ===========  ==============  ==============  ===========  ==============  ==============  ======  =========  ============
 crossing                    conditions    dip1_peak_v  dip1_return_us  dip1_vdd_min_v  dip2_peak_v  dip2_return_us  dip2_vdd_min_v  peak_v  return_us  vref_final_v
 ==========================  ============  ===========  ==============  ==============  ===========  ==============  ==============  ======  =========  ============
-ss_hot_low                  corner's own  1.216        18.56           0.80999         1.2061       7.4559          -2.234e-08      1.216   18.56      1.1955
-ff_hot_low                  corner's own  1.2631       11.4            0.80998         1.2478       8.1152          1.7709e-07      1.2631  11.4       1.1956
-ff_cold_high                corner's own  1.2621       8.26            0.98999         1.2062       10.146          -1.9622e-08     1.2621  10.146     1.1962
-ss_cold_high                corner's own  1.3535       13.3            0.99            1.1988       9.9942          -1.6829e-07     1.3535  13.3       1.1963
-ss_cold_low_passives_low    corner's own  1.2856       10.32           0.81            1.2044       15.352          -1.8085e-07     1.2856  15.352     1.1955
-ss_hot_low_passives_low     corner's own  1.2638       14.94           0.80999         1.2315       8.8625          -9.0322e-09     1.2638  14.94      1.1961
-ff_hot_high_passives_high   corner's own  1.3288       9.2             0.98997         1.2625       6.2871          1.6984e-07      1.3288  9.2        1.1963
-ff_cold_high_passives_high  corner's own  1.255        10.36           0.98999         1.1979       11.887          -2.1453e-09     1.255   11.887     1.1966
+ss_hot_low                  corner's own  1.2159       18.8            0.80998         1.2075       9.1619          -3.5481e-08     1.2159  18.8       1.1955
+ff_hot_low                  corner's own  1.2649       11.4            0.80998         1.2593       7.7034          1.2719e-07      1.2649  11.4       1.1956
+ff_cold_high                corner's own  1.2125       8.14            0.98999         1.2063       9.4292          -1.418e-07      1.2125  9.4292     1.1962
+ss_cold_high                corner's own  1.2069       8.14            0.99            1.2141       10.826          -2.0329e-07     1.2141  10.826     1.1963
+ss_cold_low_passives_low    corner's own  1.2856       10.32           0.81            1.2052       13.564          -1.9496e-07     1.2856  13.564     1.1955
+ss_hot_low_passives_low     corner's own  1.2642       15.12           0.80998         1.2333       8.5979          -3.622e-08      1.2642  15.12      1.1961
+ff_hot_high_passives_high   corner's own  1.3369       8.96            0.98995         1.2773       6.2434          1.4466e-07      1.3369  8.96       1.1963
+ff_cold_high_passives_high  corner's own  1.199        8.3             0.99            1.1993       9.5171          -1.3883e-07     1.1993  9.5171     1.1966
 ==========================  ============  ===========  ==============  ==============  ===========  ==============  ==============  ======  =========  ============
+
+Bench supply_step
+-----------------
+
+==========================  ============  ==========  ============
+crossing                    conditions    vref_min_v  vref_final_v
+==========================  ============  ==========  ============
+ss_hot_low                  corner's own  1.1955      1.1955
+ff_hot_low                  corner's own  1.1956      1.1956
+ff_cold_high                corner's own  1.1633      1.1959
+ss_cold_high                corner's own  1.1606      1.1957
+ss_cold_low_passives_low    corner's own  1.1955      1.1955
+ss_hot_low_passives_low     corner's own  1.1961      1.1961
+ff_hot_high_passives_high   corner's own  1.1592      1.1955
+ff_cold_high_passives_high  corner's own  1.1625      1.1962
+==========================  ============  ==========  ============
 
 Bench tc
 --------
@@ -101,7 +118,7 @@ Bench tc
 crossing                    conditions    tc_ppm  vref_27c_v
 ==========================  ============  ======  ==========
 ss_hot_low                  corner's own  22.795  1.1999
-ff_hot_low                  corner's own  24.226  1.2003
+ff_hot_low                  corner's own  24.224  1.2003
 ff_cold_high                corner's own  22.505  1.2006
 ss_cold_high                corner's own  22.395  1.2004
 ss_cold_low_passives_low    corner's own  23.355  1.2
@@ -134,10 +151,10 @@ crossing                    conditions                   vref_op_v  psrr_1k_db
 ==========================  ===========================  =========  ==========
 ss_hot_low                  code=0.0                     1.1301     50.951
 ss_hot_low                  code=16.0                    1.1955     50.495
-ss_hot_low                  code=31.0                    1.2565     49.361
-ff_hot_low                  code=0.0                     1.1298     51.498
-ff_hot_low                  code=16.0                    1.1956     53.692
-ff_hot_low                  code=31.0                    1.2572     53.246
+ss_hot_low                  code=31.0                    1.2565     49.362
+ff_hot_low                  code=0.0                     1.1298     51.505
+ff_hot_low                  code=16.0                    1.1956     53.701
+ff_hot_low                  code=31.0                    1.2572     53.238
 ff_cold_high                code=0.0                     1.1585     54.856
 ff_cold_high                code=16.0                    1.1962     54.467
 ff_cold_high                code=31.0                    1.2314     54.437
@@ -145,41 +162,41 @@ ss_cold_high                code=0.0                     1.1591     50.958
 ss_cold_high                code=16.0                    1.1963     50.88
 ss_cold_high                code=31.0                    1.231      51.042
 ss_cold_low_passives_low    code=0.0                     1.1586     50.507
-ss_cold_low_passives_low    code=16.0                    1.1956     50.755
-ss_cold_low_passives_low    code=31.0                    1.23       51.274
-ss_hot_low_passives_low     code=0.0                     1.1311     52.149
+ss_cold_low_passives_low    code=16.0                    1.1955     50.757
+ss_cold_low_passives_low    code=31.0                    1.23       51.275
+ss_hot_low_passives_low     code=0.0                     1.1311     52.15
 ss_hot_low_passives_low     code=16.0                    1.1958     51.814
 ss_hot_low_passives_low     code=31.0                    1.2561     49.01
-ff_hot_high_passives_high   code=0.0                     1.13       50.903
-ff_hot_high_passives_high   code=16.0                    1.1963     50.622
-ff_hot_high_passives_high   code=31.0                    1.2582     50.688
+ff_hot_high_passives_high   code=0.0                     1.13       50.904
+ff_hot_high_passives_high   code=16.0                    1.1963     50.623
+ff_hot_high_passives_high   code=31.0                    1.2582     50.689
 ff_cold_high_passives_high  code=0.0                     1.1587     52.218
 ff_cold_high_passives_high  code=16.0                    1.1966     51.655
 ff_cold_high_passives_high  code=31.0                    1.2321     51.483
 ss_hot_low                  code=0.0 temp=125 vdd=1.62   1.1301     50.951
 ss_hot_low                  code=16.0 temp=125 vdd=1.62  1.1955     50.495
-ss_hot_low                  code=31.0 temp=125 vdd=1.62  1.2565     49.361
-ff_hot_low                  code=0.0 temp=125 vdd=1.62   1.1298     51.498
-ff_hot_low                  code=16.0 temp=125 vdd=1.62  1.1956     53.692
-ff_hot_low                  code=31.0 temp=125 vdd=1.62  1.2572     53.246
-ff_cold_high                code=0.0 temp=125 vdd=1.62   1.1298     51.498
-ff_cold_high                code=16.0 temp=125 vdd=1.62  1.1956     53.692
-ff_cold_high                code=31.0 temp=125 vdd=1.62  1.2572     53.246
+ss_hot_low                  code=31.0 temp=125 vdd=1.62  1.2565     49.362
+ff_hot_low                  code=0.0 temp=125 vdd=1.62   1.1298     51.505
+ff_hot_low                  code=16.0 temp=125 vdd=1.62  1.1956     53.701
+ff_hot_low                  code=31.0 temp=125 vdd=1.62  1.2572     53.238
+ff_cold_high                code=0.0 temp=125 vdd=1.62   1.1298     51.505
+ff_cold_high                code=16.0 temp=125 vdd=1.62  1.1956     53.701
+ff_cold_high                code=31.0 temp=125 vdd=1.62  1.2572     53.238
 ss_cold_high                code=0.0 temp=125 vdd=1.62   1.1301     50.951
 ss_cold_high                code=16.0 temp=125 vdd=1.62  1.1955     50.495
-ss_cold_high                code=31.0 temp=125 vdd=1.62  1.2565     49.361
-ss_cold_low_passives_low    code=0.0 temp=125 vdd=1.62   1.1311     52.149
+ss_cold_high                code=31.0 temp=125 vdd=1.62  1.2565     49.362
+ss_cold_low_passives_low    code=0.0 temp=125 vdd=1.62   1.1311     52.15
 ss_cold_low_passives_low    code=16.0 temp=125 vdd=1.62  1.1958     51.814
 ss_cold_low_passives_low    code=31.0 temp=125 vdd=1.62  1.2561     49.01
-ss_hot_low_passives_low     code=0.0 temp=125 vdd=1.62   1.1311     52.149
+ss_hot_low_passives_low     code=0.0 temp=125 vdd=1.62   1.1311     52.15
 ss_hot_low_passives_low     code=16.0 temp=125 vdd=1.62  1.1958     51.814
 ss_hot_low_passives_low     code=31.0 temp=125 vdd=1.62  1.2561     49.01
-ff_hot_high_passives_high   code=0.0 temp=125 vdd=1.62   1.1292     50.394
-ff_hot_high_passives_high   code=16.0 temp=125 vdd=1.62  1.1955     51.209
-ff_hot_high_passives_high   code=31.0 temp=125 vdd=1.62  1.2575     52.939
-ff_cold_high_passives_high  code=0.0 temp=125 vdd=1.62   1.1292     50.394
-ff_cold_high_passives_high  code=16.0 temp=125 vdd=1.62  1.1955     51.209
-ff_cold_high_passives_high  code=31.0 temp=125 vdd=1.62  1.2575     52.939
+ff_hot_high_passives_high   code=0.0 temp=125 vdd=1.62   1.1292     50.399
+ff_hot_high_passives_high   code=16.0 temp=125 vdd=1.62  1.1955     51.214
+ff_hot_high_passives_high   code=31.0 temp=125 vdd=1.62  1.2575     52.937
+ff_cold_high_passives_high  code=0.0 temp=125 vdd=1.62   1.1292     50.399
+ff_cold_high_passives_high  code=16.0 temp=125 vdd=1.62  1.1955     51.214
+ff_cold_high_passives_high  code=31.0 temp=125 vdd=1.62  1.2575     52.937
 ==========================  ===========================  =========  ==========
 
 Bench loop
@@ -192,8 +209,8 @@ ss_hot_low                  code=0.0    49.055      66.634         65.063
 ss_hot_low                  code=16.0   49.008      66.345         64.978
 ss_hot_low                  code=31.0   48.923      65.799         65.476
 ff_hot_low                  code=0.0    39.433      104.24         58.574
-ff_hot_low                  code=16.0   39.349      103.53         58.47
-ff_hot_low                  code=31.0   39.181      101.92         59.126
+ff_hot_low                  code=16.0   39.349      103.53         58.471
+ff_hot_low                  code=31.0   39.175      101.92         59.127
 ff_cold_high                code=0.0    48.628      83.726         64.625
 ff_cold_high                code=16.0   48.615      83.661         64.606
 ff_cold_high                code=31.0   48.602      83.62          65.18
@@ -220,7 +237,7 @@ Bench trim
 ==========================  ==========  ========  ============  ============
 crossing                    conditions  span_pct  step_max_pct  step_min_pct
 ==========================  ==========  ========  ============  ============
-ss_hot_low                  temp=27     7.8533    0.26706       0.25089
+ss_hot_low                  temp=27     7.8533    0.26706       0.2509
 ff_hot_low                  temp=27     7.9344    0.26316       0.25181
 ff_cold_high                temp=27     7.9175    0.26646       0.25385
 ss_cold_high                temp=27     7.8354    0.26487       0.2505

@@ -168,26 +168,25 @@ Start-up and supply disturbance
 
 The start-up sources current into OUT until an NMOS copy of N0 conducts. A
 load clamp holds OUT within about 70 mV of the OTA's load diode while the
-tail charges, and a supply-drop detector empties OUT when VDD falls about
-0.7 V, so the core restarts through the start-up when the supply returns.
+tail charges, and a supply-drop detector empties OUT when VDD falls a PMOS
+threshold under its held level, so the core restarts through the start-up
+when the supply returns. A step within the supply range does not fire it.
 The supply bench dips VDD to half the supply and to 0 V with 1 us edges,
-each dip held 10 us.
+each dip held 10 us, and the supply_step bench steps VDD to 1.62 V in 1 us.
 
-================================================  ===========  =======  ===========  ====================
-Parameter                                         Limit        Typical  Worst        Source and run
-================================================  ===========  =======  ===========  ====================
-settled within 1% after a 10 us ramp (us)         at most 50   18.2     34.6         extracted; corners,
-                                                                                     crossings
-VREF peak after the ramp (V)                      at most 1.32 1.218    1.257        same
-VREF peak after a dip (V)                         at most 1.32 1.270    1.354,       same
-                                                                        missed
-back within 1% after a dip (us)                   at most 20   12.0     19.4         same
-VREF after a start from the high-current state    1.176 to     1.2001   1.1955       same
-(V)                                               1.224
-================================================  ===========  =======  ===========  ====================
+==================================================  ==============  =======  =============  =============================
+Parameter                                           Limit           Typical  Worst          Source and run
+==================================================  ==============  =======  =============  =============================
+settled within 1% after a 10 us ramp (us)           at most 50      18.2     34.6           extracted; corners, crossings
+VREF peak after the ramp (V)                        at most 1.32    1.218    1.257          same
+VREF peak after a dip (V)                           at most 1.32    1.239    1.361, missed  same
+back within 1% after a dip (us)                     at most 20      12.3     18.8           same
+lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.159          same
+VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1955         same
+==================================================  ==============  =======  =============  =============================
 
-The peak after a dip to half the supply exceeds 1.32 V at fast_hot (1.353 V)
-and at two crossings, in the restart that the supply-drop reset begins. It
+The peak after a dip to half the supply exceeds 1.32 V at fast_hot (1.361 V)
+and at one crossing (1.337 V), in the restart that the supply-drop reset begins. It
 is open in signoff/pending, with the attempts in the design notes ("VREF
 overshoots after a dip to half the supply").
 
@@ -225,7 +224,7 @@ done       output     1 once the fifth decision is taken, the code is then held 
 =========  =========  =================================================================
 
 Every wait is counted in clocks at the fastest clock, so a slower clock only
-lengthens it.
+lengthens it. The clocks to done are seq_bench's, over its 50 parts.
 
 ==================================================  ======  ========  =========
 Step                                                Clocks  At 4 MHz  At 1 MHz
@@ -233,7 +232,7 @@ Step                                                Clocks  At 4 MHz  At 1 MHz
 wait after reset for VREF to start                  256     64 us     256 us
 wait after each code change                         32      8 us      32 us
 decision window, majority count                     2048    512 us    2.05 ms
-done after reset release                            10631   2.66 ms   10.6 ms
+done after reset release, slowest part               10631   2.66 ms   10.6 ms
 ==================================================  ======  ========  =========
 
 The 512 us window gives a noise bandwidth of 977 Hz at 4 MHz, which the
@@ -250,7 +249,7 @@ hold slack, slow corner (ns)               at least 0       0.210            log
 setup slack, fast corner (ns)              at least 0       198.35           logic; seq_flow
 hold slack, fast corner (ns)               at least 0       0.107            logic; seq_flow
 route violations                           0                0                logic; seq_flow
-area (um2), cells                                           2347, 289        logic; seq_flow
+cell area (um2)                                             2347             logic; seq_flow
 =========================================  ===============  ===============  ==========================
 
 The flow is the kit's stock OpenROAD flow on sky130hd with a 250 ns clock and
@@ -268,13 +267,13 @@ runs of the whole circuit, and trims each part with the sequencer's search
 0.2 mV rms, and VREF's noise within the 977 Hz decision bandwidth,
 137 uVrms at tt, is drawn on each decision.
 
-===============================================  ========  ========  =========  ========
-Figure (model, 27 C)                             tt        slow_cold fast_hot   Limit
-===============================================  ========  ========  =========  ========
-untrimmed 3 sigma (%)                            1.550     1.558     1.540      2
-trimmed 3 sigma, RMS error from 1.200 V (%)      0.229     0.230     0.231      0.25
-box TC after trim, 99.87% of parts (ppm/C)       53.6      54.0      53.7       35
-===============================================  ========  ========  =========  ========
+===========================================  =====  =========  ========  =====
+Figure (model, 27 C)                         tt     slow_cold  fast_hot  Limit
+===========================================  =====  =========  ========  =====
+untrimmed 3 sigma (%)                        1.550  1.558      1.540     2
+trimmed 3 sigma, RMS error from 1.200 V (%)  0.229  0.230      0.231     0.25
+box TC after trim, 99.87% of parts (ppm/C)   53.6   54.0       53.7      35
+===========================================  =====  =========  ========  =====
 
 At tt the quantisation alone gives 0.222%, the spread of the steps brings it to
 0.222%, the decision noise to 0.224% and the comparator's error to 0.229%. The

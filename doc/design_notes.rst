@@ -436,11 +436,13 @@ Fix
   fast_hot in the vref bench). A first version, whose detector drained the
   hold capacitor within a microsecond and whose gate node had a pull-down
   on VDD, caught the dip at tt (1.213 V) but not at fast_hot (1.902 V). The
-  corners run gives 1.270, 1.255 and 1.353 V, and the crossings run 1.354 V
-  at ss_cold_high and 1.329 V at ff_hot_high_passives_high. What is left
+  corners run gave 1.270, 1.255 and 1.353 V, and the crossings run 1.354 V
+  at ss_cold_high and 1.329 V at ff_hot_high_passives_high. With the
+  standard-threshold detector of note 29 the corners run gives 1.239, 1.255
+  and 1.361 V, and the crossings run 1.337 V at ff_hot_high_passives_high. What is left
   is the restart from the dip: OUT overshoots its operating point by about
   20 mV as the start-up lifts it, under the load clamp's 70 mV. supply_peak
-  stays open in signoff/pending with 1.353 V.
+  stays open in signoff/pending with 1.361 V.
 
 26. Slow return after a dip to 0 V at slow_cold
 -----------------------------------------------
@@ -461,10 +463,11 @@ Cause
 Fix
   A 12 x 12 um MIM capacitor from VDD to the sense node lifts it with the
   supply's edge (20.8 us), and the injector widened to 1.68 um then charges
-  Cc in time: 17.9 us without the reset of note 25, and 19.4 us with it in
-  the corners run (18.6 us at worst in the crossings run). The sense copy
-  still holds the node down while the core runs, so the idle current is
-  unchanged (startup_idle_current 0.166 uA at fast_hot).
+  Cc in time: 17.9 us without the reset of note 25, and 17.7 us with it in
+  the corners run (18.8 us at worst in the crossings run), with the
+  detector of note 29. The sense copy still holds the node down while the
+  core runs, so the idle current is unchanged (startup_idle_current
+  0.165 uA at fast_hot).
 
 27. The sequencer's flow stopped in clock-tree repair
 -----------------------------------------------------
@@ -508,3 +511,29 @@ Fix
   None in this step, since the row gates nothing. The offset falls only with
   the square root of the pair's and the load's area, so halving it takes
   about four times their area. This was estimated, not simulated.
+
+29. The supply-drop reset fired within the supply range
+-------------------------------------------------------
+
+What failed
+  A 1 us step of the supply from 1.98 to 1.62 V, both inside the range,
+  fired the supply-drop reset of note 25 at fast_hot. OUT was emptied and
+  VREF fell to 0.890 V before the core restarted (a scratch copy of the
+  supply deck with the step, at fast_hot). The supply bench could not see
+  it, since it only dips far below the range.
+
+Cause
+  The hold capacitor charges to within 9 mV of VDD through its lvt diode,
+  so the reset fires at a drop of one lvt threshold, about 0.3 V at ff and
+  125 C, less than the 0.36 V that the range allows.
+
+Fix
+  The detector is a standard-threshold device. On the same step VREF then
+  falls only to 1.161 V, as it does with the reset removed (1.160 V), and
+  the dip to half the supply is still caught at tt and fast_hot. A new
+  bench, supply_step, steps the supply to 1.62 V, and the project row
+  supply_step_min holds VREF at 1.14 V or more (1.182, 1.196, 1.161 V in
+  the corners run, 1.159 V at worst in the crossings run). The planted
+  fault tests/faults/supply_reset_detector_lvt.patch puts the lvt device
+  back and is caught by that row. A detector of two lvt devices in series
+  also held the step but costs a device more.

@@ -45,7 +45,8 @@ First review of the plan
      - R2 is placed at the TC null. The plan's tap string Ra + Rb was replaced
        by a shunt to VSS (second review, case 1): VREF is VBG, and the shunt
        scales the null to 1.200 V. The sweep puts the null at 52 units plus an
-       11 um piece with 640 um shunt units: 1.2003 V, 22.0 ppm/C.
+       11 um piece with 640 um shunt units: 1.2001 V, 22.5 ppm/C in the
+       latest sweep.
      - tc_mid_code at every corner (22.5, 22.8, 22.5 ppm/C in the corners
        run); the TC null sweep.
    * - 2. The untrimmed budget did not close: per-device terms, P2 in two
@@ -53,7 +54,7 @@ First review of the plan
      - fatal
      - samref/budget.py carries every device on its own, heads included, with
        the kit's coefficients, and splits the area for a 3 sigma of 1.7%. The
-       netlist sizes give 1.675% in the budget check.
+       netlist sizes give 1.674% in the budget check.
      - untrimmed_3sigma (sigma/mean 0.00533, 3 sigma 1.60%, in the mismatch run); tests/test_budget.py. The model_agreement goal is
        pending with the error model.
    * - 3. The trim span fell short of 7.75% once the closed switches' on
@@ -225,7 +226,7 @@ dips, at every trim code and in .noise.
      - serious for the layout
      - P0 to P3 are each four parallel units of 9.5/12, identical composites,
        drawn as one common-centroid array with a dummy ring (design note 13).
-       The budget check gives 1.675% with the units.
+       The budget check gives 1.674% with the units.
      - mirror_spread and mirror_centroid in the mirror's analog run (0% and
        0 um, extracted); untrimmed_3sigma in the mismatch run (3 sigma 1.60%).
    * - 3. Three times the RMS quantisation error of the 0.2556% step used
@@ -246,12 +247,13 @@ dips, at every trim code and in .noise.
      - A load clamp keeps the OTA's load diode within about 70 mV of OUT
        while the tail charges, and a supply-drop detector empties OUT in a
        dip so that the core restarts through the start-up (design notes 24
-       to 26). The restart after a dip to half the supply still peaks at
-       1.353 V at fast_hot, against 1.32 V.
+       to 26, 29). The restart after a dip to half the supply still peaks
+       at 1.361 V at fast_hot, against 1.32 V.
      - Project rows startup_peak (1.218, 1.199, 1.257 V in the corners
-       run), supply_return (19.4 us at worst) and supply_final, all met;
-       supply_peak (1.270, 1.255, 1.353 V) is open in signoff/pending. The
-       crossings run gives 1.248 V and 1.354 V at worst.
+       run), supply_return (17.7 us at worst), supply_step_min and
+       supply_final, all met; supply_peak (1.239, 1.255, 1.361 V) is open in
+       signoff/pending. The crossings run gives 1.248 V and 1.337 V at
+       worst.
    * - 5. Low-frequency noise ten times the reference design's: 89 uVrms
        from 0.1 to 10 Hz, mostly Q1 and Q2 flicker.
      - minor
@@ -292,7 +294,7 @@ with cases worked by hand.
      - The mirror keeps its VDSAT. PSRR is mended by the segment copies in
        Rd1 and Rd2 (first case of the table above).
      - untrimmed_3sigma in the mismatch run (3 sigma 1.60%); the budget check
-       (1.675%); the PSRR rows above.
+       (1.674%); the PSRR rows above.
    * - 3. The drawn-block rows cannot see a placement error that LVS passes,
        since a capacitance-only extraction leaves DC and 10 Hz figures as
        they were.
@@ -309,3 +311,65 @@ with cases worked by hand.
      - minor
      - The array is placed at 6.44 um with shared collector rings.
      - drc in the pnp's analog run.
+
+Met in a reading of the whole change
+------------------------------------
+
+A reading of the change that added the drawn blocks, the start-up's clamps
+and reset, the supply benches, the error model and the sequencer. Read in
+full: spice/samref_startup.spice, spice/samref.spice, benches/supply.sp,
+supply_step.sp, startup.sp, vref.sp, latch.sp, tc.sp, op.sp, psrr.sp,
+trim_pins.spice, model_core.spice and model_blocks.spice, the figures code
+of the start-up and supply benches in samref/figures.py, rtl/samref_seq.sv,
+rtl/tb/samref_seq_tb.sv and seq_bench.sh, flow/run.sh and slack.tcl, and the
+results tables of the README and the datasheet. samref/model.py, the layout
+scripts and the other tests were not read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 37 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The supply-drop reset, with an lvt detector, fired on a 1 us supply
+       step from 1.98 to 1.62 V at fast_hot, inside the supply range, and
+       VREF fell to 0.890 V. No bench stepped the supply within its range.
+     - serious for a brown-out comparator's reference
+     - A standard-threshold detector (design note 29).
+     - Project row supply_step_min (1.159 V at worst over the corners and
+       crossings); the planted fault
+       tests/faults/supply_reset_detector_lvt.patch, caught by it.
+   * - benches/model_core.spice types out the instances of samref again, with
+       the model's perturbation points, so a change to the top level could
+       leave the model on an old circuit.
+     - minor
+     - A test compares the instances of both, with their cells, port counts
+       and parameters.
+     - tests/test_model_core.py.
+   * - Five benches and the TC null deck typed the trim pin drivers out
+       again instead of sharing benches/trim_pins.spice.
+     - minor
+     - They include benches/trim_pins.spice.
+     - The corners run gives the same figures to the printed digits.
+   * - The datasheet quoted the sequencer's clocks to done and its cell area,
+       which no bench printed.
+     - minor
+     - seq_bench prints done_clocks_max at each clock, and seq_flow prints
+       area_um2.
+     - seq_bench, seq_flow.
+   * - mirror_spread is 0 at every corner by construction: the extraction
+       holds capacitance only and the outputs are identical units, so the
+       row can see no error of the drawing.
+     - minor, for verification
+     - None in the locked row. mirror_centroid holds the placement, and the
+       mismatch run and the model hold the random spread.
+     - mirror_centroid; untrimmed_3sigma; model_untrimmed.
+   * - The sequencer bench's parts take their start-up delays evenly from 7 to
+       35 us, a stated input of samref/model.py, not a simulated spread.
+     - minor
+     - None: the corners and crossings runs give 7.3 to 34.6 us, inside it.
+       A wider start-up spread must widen that input.
+     - startup_time; seq_bench.
+

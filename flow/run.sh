@@ -21,6 +21,10 @@ for figure in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_sl
   echo "$line"
 done
 
+area="$(sed -nE 's/^Design area ([0-9.]+) um\^2.*/\1/p' "$work/slack.log")"
+[ -n "$area" ] || { echo "no design area in $work/slack.log" >&2; exit 1; }
+echo "area_um2 = $area"
+
 # ROUTE VIOLATIONS
 # The router prints its count after every iteration; the last one stands
 log="$work/logs/sky130hd/samref_seq/base/5_2_route.log"

@@ -16,3 +16,6 @@ foreach corner {slow fast} {
         puts "${check}_slack_${corner}_ns = [format %.4f [worst_slack -corner $corner -$min_max]]"
     }
 }
+
+# CELL AREA
+report_design_area

@@ -14,6 +14,7 @@ SHOWN = {
     "vref": ["vref_v", "idd_ua", "startup_ua"],
     "startup": ["settle_us", "vref_final_v", "vref_peak_v"],
     "supply": None,
+    "supply_step": ["vref_min_v", "vref_final_v"],
     "tc": ["tc_ppm", "vref_27c_v"],
     "latch": ["vref_v"],
     "psrr": ["vref_op_v", "psrr_1k_db"],

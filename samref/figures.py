@@ -50,6 +50,13 @@ def peak_after(times, values, start):
     return max(v for t, v in zip(times, values) if t >= start)
 
 
+def minimum_after(times, values, start):
+    """Smallest value at or after start; the curve must run past start."""
+    if times[-1] <= start:
+        raise ValueError("the run ends before the step does")
+    return min(v for t, v in zip(times, values) if t >= start)
+
+
 # SUPPLY DIPS
 
 def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v=1.0):
@@ -172,7 +179,7 @@ def trim_figures(times, vref, start, dwell, codes=32, mid_code=16):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tc", "startup", "supply", "loop", "trim"])
+    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
@@ -191,6 +198,10 @@ def main(argv=None):
     elif args.figure == "supply":
         times, (vdd, vref) = read_columns(folder / "supply.txt", 2)
         figures = supply_figures(times, vdd, vref)
+    elif args.figure == "step":
+        times, (_, vref) = read_columns(folder / "supply_step.txt", 2)
+        _, final = settle_time(times, vref, args.start)
+        figures = {"vref_min_v": minimum_after(times, vref, args.start), "vref_final_v": final}
     elif args.figure == "loop":
         freqs, (v_return, v_forward, i_through) = read_columns(folder / "loop.txt", 3, True)
         gain = [tian_loop_gain(*point) for point in zip(v_return, v_forward, i_through)]

@@ -45,14 +45,16 @@ xcf out cz da vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd
 * SUPPLY-DROP RESET
 * At half the supply VG collapses while the loop winds OUT up, and on return the
 * core passes through its high-current state (VREF near 1.9 V at fast_hot).
-* X holds the supply's level on its capacitor. When VDD falls about 0.7 V under
-* it, the detector charges Y, and Xdis empties OUT, so the core restarts from
-* the start-up on return. Y is cleared once VG is back, so in normal operation
-* Xdis sits with its gate at VSS.
+* X holds the supply's level on its capacitor. When VDD falls a PMOS threshold
+* under it, the detector charges Y, and Xdis empties OUT, so the core restarts
+* from the start-up on return. Y is cleared once VG is back, so in normal
+* operation Xdis sits with its gate at VSS.
 xhd x x vdd x sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* lvt and long: fires at a drop of its threshold plus the diode's, and drains X slowly
-xdet y vdd x x sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Standard threshold, so that a step within the supply range (1.98 to 1.62 V)
+* never fires it; an lvt detector fired on that step at fast_hot. Long, so
+* that it drains X slowly
+xdet y vdd x x sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xyd y vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Sinks several times the OTA's output current at half the supply
 xdis out y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

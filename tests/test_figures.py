@@ -321,3 +321,14 @@ def test_resistor_leaf_matches_its_generator():
     generated = subprocess.run([sys.executable, str(ROOT / "spice" / "samref_res.py")],
                                capture_output=True, text=True, check=True).stdout
     assert generated == (ROOT / "spice" / "samref_res.spice").read_text()
+
+
+def test_minimum_after_the_step():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.5, 1.2, 1.16, 1.19, 1.2]
+    assert figures.minimum_after(times, values, 1.5) == 1.16
+
+
+def test_minimum_after_a_run_that_ends_before_the_step_fails():
+    with pytest.raises(ValueError):
+        figures.minimum_after([0.0, 1.0], [1.2, 1.2], 2.0)

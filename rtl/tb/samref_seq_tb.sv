@@ -120,6 +120,7 @@ module samref_seq_tb;
 
     // ONE PART
     int failures = 0;
+    int done_clocks_max = 0;  // slowest part, clocks from reset release to done
 
     task automatic fail(string message);
         failures++;
@@ -160,6 +161,8 @@ module samref_seq_tb;
             fail($sformatf("done not risen after %0d clocks", DONE_MAX_CLOCKS));
             return;
         end
+        if (clocks > done_clocks_max)
+            done_clocks_max = clocks;
         if (trim !== 5'(expected[part]))
             fail($sformatf("code %0d, expected %0d", trim, expected[part]));
 
@@ -186,6 +189,7 @@ module samref_seq_tb;
         powered = 1'b0;
 
         $display("%0d parts at %0.1f MHz from %s", part_count, clock_mhz, path);
+        $display("done_clocks_max = %0d", done_clocks_max);
         $display("failures = %0d", failures);
         $finish;
     end

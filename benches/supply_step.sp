@@ -1,0 +1,24 @@
+SAMREF response to a supply step within the supply range
+.include ../spice/samref_ota.spice
+.include ../spice/samref.spice
+
+* SUPPLY
+* 10 us ramp, then at 100 us a 1 us step to 1.62 V, the bottom of the range;
+* from 1.98 V this is the largest step that the range allows
+.param low=1.62
+vsup sup 0 pwl(0 0 10u {vdd} 100u {vdd} 101u {low})
+rsup sup vdd 10
+
+* TRIM PINS
+.include trim_pins.spice
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+cload vref 0 2p
+
+.control
+set num_threads=1
+save v(vref) v(vdd)
+tran 20n 200u uic
+wrdata supply_step.txt v(vdd) v(vref)
+.endc
+.end

@@ -93,7 +93,7 @@ judged at 27 C at each corner.
 |---|---|---|---|---|---|---|
 | VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2001 | 1.1957 | 1.1964 | 1.1955 | corners, crossings |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.60 | | | | mismatch (sigma/mean 0.00533 of 100 samples) |
-| untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.675 | | | | budget (error budget of the netlist sizes) |
+| untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.674 | | | | budget (error budget of the netlist sizes) |
 | box TC at mid code (ppm/C) | at most 80 | 22.5 | 22.8 | 22.5 | 24.2 | corners, crossings |
 | PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 53.5 | 48.7 | 51.2 | 49.0 (code 31) | corners, crossings |
 | PSRR at 1 kHz, codes 0 and 31 (dB) | at least 45 (project row) | 53.6 | 48.8 | 51.3 | 49.0 | corners, crossings |
@@ -104,10 +104,11 @@ judged at 27 C at each corner.
 | start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 18.2 | 34.6 | 7.3 | 31.1 | corners, crossings |
 | VREF peak after the ramp (V) | at most 1.32 (project row) | 1.218 | 1.199 | 1.257 | 1.248 | corners, crossings |
 | VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1965 | 1.1955 | corners, crossings |
-| VREF peak after a dip to half the supply or to 0 V (V) | at most 1.32 (project row) | 1.270 | 1.255 | **1.353, missed** | **1.354, missed** | corners, crossings |
-| return within 1% after a dip (us) | at most 20 (project row) | 12.0 | 19.4 | 9.2 | 18.6 | corners, crossings |
+| VREF peak after a dip to half the supply or to 0 V (V) | at most 1.32 (project row) | 1.239 | 1.255 | **1.361, missed** | **1.337, missed** | corners, crossings |
+| return within 1% after a dip (us) | at most 20 (project row) | 12.3 | 17.7 | 9.0 | 18.8 | corners, crossings |
+| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.182 | 1.196 | 1.161 | 1.159 | corners, crossings |
 | supply current (uA) | at most 30 at tt | 9.37 | 6.60 | 13.73 | 13.82 | corners, crossings |
-| start-up current left on (uA) | at most 0.3 | 0.109 | 0.066 | 0.166 | 0.182 | corners, crossings |
+| start-up current left on (uA) | at most 0.3 | 0.109 | 0.066 | 0.165 | 0.182 | corners, crossings |
 | trim span at 27 C (%) | at least 7.75 | 7.893 | 7.853 | 7.918 | 7.778 | corners, crossings |
 | largest trim step at 27 C (%) | at most 0.3 | 0.264 | 0.267 | 0.266 | 0.267 | corners, crossings |
 | smallest trim step at 27 C (%) | at least 0.2 | 0.246 | 0.251 | 0.254 | 0.248 | corners, crossings |
@@ -118,26 +119,37 @@ judged at 27 C at each corner.
 | VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.0; 420 | 83.7; 417 | 93.9; 414 | | model (.noise of the whole circuit) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 50 parts from the model, 4 and 1 MHz) |
 | sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.98, 0.210, 198.35, 0.107; 0 | | | | logic (stock OpenROAD flow, sky130hd) |
+| sequencer clocks from reset release to done; cell area (um2) | | 10631; 2347 | | | | logic (seq_bench, slowest of 50 parts; seq_flow) |
 
 The drawn blocks, each from `signoff run` on its own configuration (DRC in
-Magic and KLayout, LVS in netgen, the row simulated on the extracted block):
+Magic and KLayout, LVS in netgen, the row simulated on the extracted block,
+without mismatch):
 
 | block | row | limit | tt | slow_cold | fast_hot | centroid offset (um, at most 0.01) | area (um2) |
 |---|---|---|---|---|---|---|---|
 | samref_pnp | dvbe_ratio, Q2 against Q1 | 1.0 to 1.03 | 1.0123 | 1.0118 | 1.0139 | 0 | 1053.7 |
 | samref_ota_pair | gm of the pair (uS) | at least 3.5 | 4.77 | 5.35 | 4.11 | 0 | 3070.2 |
-| samref_mirror | spread of the outputs (%) | at most 0.3 | 0 | 0 | 0 | 0 | 3983.4 |
+| samref_mirror | spread of the outputs (%) | at most 0.3 | 0 | 0 | 7e-10 | 0 | 3983.4 |
 
-The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 at tt and finds the
-lowest box TC at 52 units of R2 plus an 11 um piece, with shunt units of
-640 um: 1.2003 V and 22.0 ppm/C. The op bench (`benches/op.sp`, run by `make`)
-prints the operating point and the block figures that the size comments in
-spice/ quote.
+The extraction holds capacitance only, and the mirror's outputs are identical
+units, so its spread row can see no error of the drawing: it is 0 by
+construction. The centroid rows hold the placement, and the mismatch run and
+the model hold the random spread.
+
+The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 and the shunt units at
+tt on the schematic. Near the null the TC is flat, 22.4 to 22.5 ppm/C from
+11 to 12 um of tuning piece; we keep 52 units of R2 plus 11 um with shunt
+units of 640 um, the point nearest 1.200 V: 1.2001 V and 22.5 ppm/C. The op
+bench (`benches/op.sp`, run by `make`) prints the operating point and the
+block figures that the size comments in spice/ quote.
 
 The supply bench dips VDD to half the supply and to 0 V with 1 us edges, each
 held 10 us. After the dip to half the core is reset by the start-up's
-supply-drop detector and restarts; that restart still peaks at 1.353 V at
-fast_hot, which stays open in signoff/pending (design notes, "VREF overshoots after a dip to half the supply").
+supply-drop detector and restarts; that restart still peaks at 1.361 V at
+fast_hot, which stays open in signoff/pending (design notes, "VREF overshoots
+after a dip to half the supply"). The supply_step bench steps the supply to
+1.62 V, the bottom of its range, and holds that the reset does not fire
+there.
 
 What is not met stands in signoff/pending, which `make check` prints: the
 VREF peak after a dip to half the supply, missed at fast_hot, and the stretch
