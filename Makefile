@@ -2,9 +2,14 @@
 # `make` runs every bench at the typical corner and prints its figures;
 # `make check` passes the tests (pytest, then signoff run on each configuration).
 
-PYTHON ?= python3
+# The project's Python, a venv with the pinned packages; the benches' post
+# scripts call python3 from PATH, so the venv goes first there too
+VENV = build/venv
+PACKAGES = pytest==9.2.0 numpy==2.4.6 gdstk==1.0.3 klayout==0.30.12
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
-BENCHES = vref startup supply supply_step tc psrr loop trim latch
+BENCHES = vref startup supply supply_step enable tc psrr loop trim latch
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS = samref_pnp samref_ota_pair samref_mirror
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
@@ -14,28 +19,39 @@ JOBS ?= 4
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
+# Every trim code, for the PSRR sweep of the crossings run
+ALL_CODES = $(shell seq -s, 0 31)
+
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-.PHONY: all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings clean
+.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings trim-mc clean
 
-all: netlists layout
+all: venv netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 	$(SIGNOFF) sim signoff/samref.toml op --corner tt --schematic --out build/op
 
-# Typed-out netlists, each from the script committed beside it
-netlists: spice/samref_res.spice benches/samref_loop.spice
+venv: $(VENV)/bin/python
 
-spice/samref_res.spice: spice/samref_res.py
+$(VENV)/bin/python:
+	test -x $@ || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet --no-cache-dir $(PACKAGES); }
+
+# Typed-out netlists, each from the script committed beside it
+netlists: spice/samref_res.spice benches/samref_loop.spice benches/supply_dips.spice
+
+spice/samref_res.spice: spice/samref_res.py | venv
 	$(PYTHON) spice/samref_res.py -o $@
 
-benches/samref_loop.spice: samref/loopcut.py spice/samref.spice
+benches/supply_dips.spice: samref/dips.py | venv
+	$(PYTHON) -m samref.dips -o $@
+
+benches/samref_loop.spice: samref/loopcut.py spice/samref.spice | venv
 	$(PYTHON) -m samref.loopcut
 
 # The drawn blocks, and their PNG views in doc/
 layout: $(LAYOUTS)
 
-$(LAYOUTS): layout/samref_layout.py
+$(LAYOUTS): layout/samref_layout.py | venv
 	$(PYTHON) layout/samref_layout.py --out build/layout
 
 views: layout
@@ -45,7 +61,7 @@ views: layout
 # by the runs and fails the target once the plots are drawn
 plots: netlists layout
 	status=0; \
-	$(SIGNOFF) sim signoff/samref.toml tc trim startup supply loop --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/plots/corners || status=1; \
+	$(SIGNOFF) sim signoff/samref.toml tc trim startup supply enable loop --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/plots/corners || status=1; \
 	$(SIGNOFF) sim signoff/samref.toml psrr --corner tt --at code=0,16,31 --samples 0 -j $(JOBS) --out build/plots/codes || status=1; \
 	$(SIGNOFF) sim signoff/samref.toml model --corner tt -j $(JOBS) --out build/plots/model || status=1; \
 	$(PYTHON) -m samref.plots --corners build/plots/corners --codes build/plots/codes --model build/plots/model --out doc; \
@@ -69,7 +85,7 @@ seq:
 seq-flow:
 	flow/run.sh
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The tests first, so that the drift tests read the committed netlists; then the
@@ -84,16 +100,28 @@ check: test
 corners: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/corners
 
-# Each bench once at the crossings, at codes 0, 16 and 31 where the code bears on
-# the figure. doc/crossings.rst is typed out from the logs, missed rows too, and
+# Each bench once at the crossings, PSRR at every code and the loop at codes 0, 16
+# and 31. doc/crossings.rst is typed out from the logs, missed rows too, and
 # the target then fails if a row was missed.
 crossings: netlists layout
 	mkdir -p build/crossings
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml vref startup supply supply_step tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid | tee build/crossings/mid.log || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml psrr loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml vref startup supply supply_step enable tc latch --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/mid | tee build/crossings/mid.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(CROSSINGS) --at code=$(ALL_CODES) --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/loop | tee build/crossings/loop.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
-	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/trim.log -o doc/crossings.rst; \
+	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/loop.log build/crossings/trim.log -o doc/crossings.rst; \
+	exit $$status
+
+# The trim bench with mismatch at 27 C, 300 samples at tt and 40 at slow_cold;
+# slow_cold needs --at temp=27, since samples otherwise run at the corner's -40 C.
+# doc/trim_mc.rst is typed out from the sample folders, misses too, and the
+# target then fails if a sample missed a trim row or a run failed.
+trim-mc: netlists layout
+	status=0; \
+	$(SIGNOFF) sim signoff/samref.toml trim --corner tt --samples 300 -j $(JOBS) --out build/trim_mc/tt || status=1; \
+	$(SIGNOFF) sim signoff/samref.toml trim --corner slow_cold --at temp=27 --samples 40 -j $(JOBS) --out build/trim_mc/slow_cold || status=1; \
+	$(PYTHON) -m samref.trimmc build/trim_mc/tt/spec/trim build/trim_mc/slow_cold/spec/trim -o doc/trim_mc.rst || status=1; \
 	exit $$status
 
 # The 100-sample mismatch run of the vref bench alone

@@ -6,7 +6,10 @@ SAMREF core loop gain, probe in the VG line
 vsup vdd 0 {vdd}
 .include trim_pins.spice
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 vg_cut vg samref_loop
+* ENABLE
+xen vdd en samref_pin_driver level=1
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vg_cut vg samref_loop
 cload vref 0 2p
 
 * Probe: N0's drain is the return side, the mirror gate line the forward side.

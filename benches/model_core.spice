@@ -11,7 +11,7 @@ xtrima vdd d1 ta4 ta3 ta2 ta1 ta0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_
 xtrimb vdd d2 tb4 tb3 tb2 tb1 tb0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
 xota tail ota_a b out vg da vss samref_ota
 xbias vdd out tail_bias vss samref_bias
-xstart vdd out da vg vss samref_startup
+xstart vdd vdd out da vg vref vss samref_startup
 xwires a b out vref d1 d2 vss samref_wires
 
 * OTA offset, in series with the A input

@@ -5,7 +5,10 @@ SAMREF operating point and block figures behind the size comments
 * WHOLE CIRCUIT AT MID CODE
 vsup vdd 0 {vdd}
 .include trim_pins.spice
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+
+* ENABLE
+xen vdd en samref_pin_driver level=1
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 .nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
 

@@ -8,7 +8,10 @@ rsup sup vdd 10
 * TRIM PINS
 .include trim_pins.spice
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+* ENABLE
+xen vdd en samref_pin_driver level=1
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 
 .nodeset v(xdut.out)=0.55 v(xdut.vg)=0.7
@@ -25,7 +28,11 @@ end
 ac dec 20 10 10meg
 wrdata psrr.txt vdb(vref)
 meas ac gain_1k find vdb(vref) at=1e3
+meas ac gain_100k find vdb(vref) at=1e5
+meas ac gain_1meg find vdb(vref) at=1e6
 let psrr_1k_db = -gain_1k
-print psrr_1k_db
+let psrr_100k_db = -gain_100k
+let psrr_1meg_db = -gain_1meg
+print psrr_1k_db psrr_100k_db psrr_1meg_db
 .endc
 .end

@@ -12,7 +12,10 @@ rsup sup vdd 10
 * TRIM PINS
 .include trim_pins.spice
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+* ENABLE
+xen vdd en samref_pin_driver level=1
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 
 .control

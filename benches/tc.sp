@@ -7,7 +7,10 @@ vsup vdd 0 {vdd}
 * TRIM PINS
 .include trim_pins.spice
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+* ENABLE
+xen vdd en samref_pin_driver level=1
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 
 * The default reltol of 1e-3 lets VREF wander by up to 0.4 mV between points of

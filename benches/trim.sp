@@ -6,25 +6,29 @@ vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 10
 
 * CODE COUNTER
-* Code 0 until 70 us, then code k from 60 + 10 k us; pin drivers of 1 kOhm and 50 ns edges
-vb0 b0 0 pulse(0 {vdd} 70u 50n 50n 9.95u 20u)
-vb1 b1 0 pulse(0 {vdd} 80u 50n 50n 19.95u 40u)
-vb2 b2 0 pulse(0 {vdd} 100u 50n 50n 39.95u 80u)
-vb3 b3 0 pulse(0 {vdd} 140u 50n 50n 79.95u 160u)
-vb4 b4 0 pulse(0 {vdd} 220u 50n 50n 159.95u 320u)
+* Code 0 until 80 us, then code k from 60 + 20 k us; pin drivers of 1 kOhm and 50 ns edges.
+* 20 us a code, because VREF is still 0.04 to 0.12 mV off 10 us after a change
+vb0 b0 0 pulse(0 {vdd} 80u 50n 50n 19.95u 40u)
+vb1 b1 0 pulse(0 {vdd} 100u 50n 50n 39.95u 80u)
+vb2 b2 0 pulse(0 {vdd} 140u 50n 50n 79.95u 160u)
+vb3 b3 0 pulse(0 {vdd} 220u 50n 50n 159.95u 320u)
+vb4 b4 0 pulse(0 {vdd} 380u 50n 50n 319.95u 640u)
 rt0 b0 trim0 1k
 rt1 b1 trim1 1k
 rt2 b2 trim2 1k
 rt3 b3 trim3 1k
 rt4 b4 trim4 1k
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 samref
+* ENABLE
+ren vdd en 1k
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
 cload vref 0 2p
 
 .control
 set num_threads=1
 save v(vref)
-tran 20n 380u
+tran 20n 700u
 wrdata trim.txt v(vref)
 .endc
 .end

@@ -30,6 +30,7 @@ VDD         supply     1.62 to 1.98 V
 VSS         ground     substrate and pnp collectors
 VREF        output     1.200 V after trim, about 250 kOhm, load up to 2 pF
 TRIM[4:0]   input      static trim code, CMOS levels on VDD, 10000 is mid code
+EN          input      power-down when low, CMOS levels on VDD
 ==========  =========  ==========================================================
 
 Operating conditions
@@ -68,7 +69,7 @@ Typical is tt. Worst is the worst of the corners and the crossings.
    * - VREF at mid code, untrimmed (V)
      - 1.176 to 1.224
      - 1.2001
-     - 1.1955
+     - 1.1953
      - extracted; corners, crossings
    * - Untrimmed 3 sigma of VREF at 27 C (%)
      - at most 2
@@ -82,39 +83,46 @@ Typical is tt. Worst is the worst of the corners and the crossings.
      - model
    * - 3 sigma of VREF at 27 C after trim (%)
      - at most 0.25
-     - 0.229
+     - 0.230
      -
      - model
    * - 3 sigma of VREF at 27 C after trim (%), model at slow_cold and
        fast_hot
      - at most 0.25
      -
-     - 0.231
+     - 0.233
      - model
    * - Box TC after trim, 99.87% of parts (ppm/C)
      - 35 (stretch)
-     - 53.6, missed
-     - 54.0
+     - 53.5, missed
+     - 54.6
      - model
    * - Box TC after trim, median part (ppm/C)
      -
-     - 27.6
+     - 28.1
      -
      - model
    * - Box TC at mid code, -40 to 125 C (ppm/C)
      - at most 80
-     - 22.5
-     - 24.2
+     - 23.3
+     - 24.8
      - extracted; corners, crossings
-   * - PSRR at 1 kHz, 2 pF, codes 0, 16 and 31 (dB)
+   * - PSRR at 1 kHz, 2 pF, codes 0, 16, 28 and 31; every code in the
+       crossings (dB)
      - at least 45
-     - 53.5
-     - 48.7
+     - 53.3
+     - 47.2
      - extracted; corners, crossings
-   * - Loop phase margin, 2 pF (degrees)
+   * - Supply rejection at 100 kHz and 1 MHz, 2 pF, codes 0, 16, 28 and 31
+       (dB)
+     -
+     - 17.1; 19.0
+     - 15.9; 17.8
+     - extracted; corners (psrr bench), worst at 1.62 V and 125 C
+   * - Loop phase margin, 2 pF, codes 0, 16 and 31 (degrees)
      - at least 55
-     - 65.2
-     - 58.0
+     - 64.6
+     - 57.5
      - extracted; corners, crossings
    * - Loop crossover (kHz)
      -
@@ -123,13 +131,13 @@ Typical is tt. Worst is the worst of the corners and the crossings.
      - extracted; corners, crossings
    * - Supply current (uA)
      - at most 30 at tt
-     - 9.37
-     - 13.82
+     - 9.41
+     - 13.87
      - extracted; corners, crossings
    * - Start-up current left on (uA)
      - at most 0.3
-     - 0.109
-     - 0.182
+     - 0.150
+     - 0.246
      - extracted; corners, crossings
    * - VREF noise, 0.1 to 10 Hz (uVrms)
      -
@@ -138,8 +146,8 @@ Typical is tt. Worst is the worst of the corners and the crossings.
      - .noise of the whole circuit in the model bench, 2 pF load
    * - VREF noise, 10 Hz to 100 kHz (uVrms)
      -
-     - 420
-     - 420
+     - 423
+     - 423
      - same
 
 Trim
@@ -148,17 +156,20 @@ Trim
 R2 carries segments of 1, 2, 4, 8 and 16 LSB next to VREF. A bit at 0
 closes the lvt switch across its segment, so VREF rises with the code. Rd1
 and Rd2 carry copies of the segments on the same bits, so the supply
-rejection holds at every code. The trim is judged at 27 C.
+rejection holds at every code. The MSB units are slightly shorter than the
+LSB units, to make up for the lower switches' higher on resistance at the
+carry. The trim is judged at 27 C, with each code held 20 us in the trim
+bench.
 
 =================================  ===============  =======  =======  =====================
 Parameter                          Limit            Typical  Worst    Source and run
 =================================  ===============  =======  =======  =====================
-span, code 0 to 31 (%)             at least 7.75    7.893    7.778    extracted; corners,
+span, code 0 to 31 (%)             at least 7.75    8.015    7.901    extracted; corners,
                                                                       crossings
-largest step (%)                   at most 0.3      0.264    0.267    same
-smallest step (%)                  at least 0.2     0.246    0.246    same
-VREF at code 0 (V)                                  1.1512            extracted; corners
-VREF at code 31 (V)                                 1.2459            extracted; corners
+largest step (%)                   at most 0.3      0.262    0.264    same
+smallest step (%)                  at least 0.2     0.258    0.254    same
+VREF at code 0 (V)                                  1.1504            extracted; corners
+VREF at code 31 (V)                                 1.2466            extracted; corners
 =================================  ===============  =======  =======  =====================
 
 .. image:: plot_trim.png
@@ -167,28 +178,57 @@ Start-up and supply disturbance
 -------------------------------
 
 The start-up sources current into OUT until an NMOS copy of N0 conducts. A
-load clamp holds OUT within about 70 mV of the OTA's load diode while the
-tail charges, and a supply-drop detector empties OUT when VDD falls a PMOS
-threshold under its held level, so the core restarts through the start-up
-when the supply returns. A step within the supply range does not fire it.
-The supply bench dips VDD to half the supply and to 0 V with 1 us edges,
-each dip held 10 us, and the supply_step bench steps VDD to 1.62 V in 1 us.
+load clamp holds N0 to twice the current density of the OTA's load while the
+tail charges, so that OUT cannot run ahead of the loop, and a collapse clamp
+holds OUT within an lvt threshold of VG, so that OUT cannot wind up while the
+supply is too low for the mirror. A supply-drop reset fires when VDD falls a
+PMOS threshold under its held level and holds the core off until the supply
+is back above a PMOS and an NMOS threshold, so that after a deep dip the core
+starts as it does from EN. A step within the supply range does not fire it.
+
+The supply bench dips VDD from the corner's supply to every level from 1.9 V
+down to 0 V in 0.1 V steps, holds each dip 10 or 50 us with edges of 10 ns or
+1 us, and gives the worst dip of each run. The supply_step bench steps VDD to
+1.62 V in 1 us.
 
 ==================================================  ==============  =======  =============  =============================
 Parameter                                           Limit           Typical  Worst          Source and run
 ==================================================  ==============  =======  =============  =============================
-settled within 1% after a 10 us ramp (us)           at most 50      18.2     34.6           extracted; corners, crossings
-VREF peak after the ramp (V)                        at most 1.32    1.218    1.257          same
-VREF peak after a dip (V)                           at most 1.32    1.239    1.361, missed  same
-back within 1% after a dip (us)                     at most 20      12.3     18.8           same
-lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.159          same
-VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1955         same
+settled within 1% after a 10 us ramp (us)           at most 50      15.1     25.4           extracted; corners, crossings
+VREF peak after the ramp (V)                        at most 1.32    1.219    1.289          same
+VREF peak over the dip sweep (V)                    at most 1.32    1.271    1.364, missed  same
+back within 1% over the dip sweep (us)              at most 20      14.1     19.8           same
+lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.161          same
+VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1953         same
 ==================================================  ==============  =======  =============  =============================
 
-The peak after a dip to half the supply exceeds 1.32 V at fast_hot (1.361 V)
-and at one crossing (1.337 V), in the restart that the supply-drop reset begins. It
-is open in signoff/pending, with the attempts in the design notes ("VREF
-overshoots after a dip to half the supply").
+The sweep is met at tt, slow_cold and fast_hot (1.280 V and 19.8 us at
+worst). At two crossings of 1.98 V and -40 C the peak exceeds 1.32 V after
+dips to 1.3 V: 1.364 V at ss_cold_high and 1.329 V at
+ff_cold_high_passives_high. This is open in signoff/pending, with the
+attempts in the design notes ("VREF peaked at 1.77 to 1.87 V after dips of
+middle depth"). The return at slow_cold keeps 0.2 us of margin.
+
+Power-down
+----------
+
+With EN low the start-up's pull-up chain is open, OUT and the sense node
+are held at VSS, VG at VDD and VREF at VSS, so every branch of the core
+carries leakage only. When EN rises the core starts as from a power-up. The
+enable bench drives EN through 1 kOhm with 10 ns edges, low from 100 to
+200 us with the supply up.
+
+==============================================  ==============  =======  =======  =============================
+Parameter                                       Limit           Typical  Worst    Source and run
+==============================================  ==============  =======  =======  =============================
+supply current with EN low (nA)                 at most 10, tt  0.72     94.3     extracted; corners, crossings
+VREF with EN low (mV)                           at most 50      0.0003   0.019    same
+VREF within 1% after EN rises (us)              at most 50      13.8     18.2     same
+VREF peak after EN rises (V)                    at most 1.32    1.215    1.279    same
+==============================================  ==============  =======  =======  =============================
+
+The power-down current is leakage: 0.82 nA at slow_cold and 94 nA at
+fast_hot (125 C).
 
 .. image:: plot_startup.png
 

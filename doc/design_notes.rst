@@ -537,3 +537,242 @@ Fix
   fault tests/faults/supply_reset_detector_lvt.patch puts the lvt device
   back and is caught by that row. A detector of two lvt devices in series
   also held the step but costs a device more.
+
+30. VREF peaked at 1.77 to 1.87 V after dips of middle depth
+------------------------------------------------------------
+
+What failed
+  The supply bench now dips the supply to every level from 1.9 V down to
+  0 V in 0.1 V steps, held 10 and 50 us, with 10 ns and 1 us edges. With
+  the start-up of notes 24 to 29, dips to 1.0 to 1.3 V gave VREF peaks of
+  1.64 to 1.77 V at tt, and up to 1.53 V at fast_hot (scratch decks of the
+  sweep at the three corners, before any change). The old bench, which
+  dipped to half the supply and to 0 V only, had seen 1.24 and 1.36 V.
+
+Cause
+  Two mechanisms, found by printing OUT, VG, DA and the sense node through
+  each dip.
+
+  - While the supply is too low for P3 to regulate, the OTA winds OUT up
+    (0.557 to 0.773 V at tt) and VG falls toward VSS. On the return N0 runs
+    several times its current and the mirror is overdriven until the OTA
+    has slewed OUT back. The supply-drop reset fired only for drops of
+    about a PMOS threshold, and VG's return cleared it while the supply
+    was still low.
+  - Every restart, from a dip or from reset, overshoots once the pnp
+    branches come up: while VA - VB is positive the OTA drives OUT up at
+    its full tail current, and DA, on 5.5 pF of load gates, lags. OUT then
+    sits 15 to 45 mV above its operating point when VG arrives, VG
+    undershoots by 30 mV and VREF peaks. The load clamp of note 24 let OUT
+    lead DA by nVT ln 8 plus a systematic 3 to 19 mV, since both of its
+    copies had L = 15 while N0 has L = 4 and the load L = 20.
+
+Fix
+  - The load clamp's copies are replicas: N0's L on OUT and the load's L on
+    DA, at twice N0's W/L. N0 and the load run at equal current density,
+    so the clamp acts once N0's density is twice the load's, at every
+    corner. With it alone the restarts peak at 1.22 to 1.28 V.
+  - A wide lvt diode from OUT to VG holds OUT within an lvt threshold of
+    VG, so that OUT cannot wind up once VG has collapsed. At ss and -40 C
+    OUT sits 0.23 V above VG, about 0.3 V under that threshold.
+  - The supply-drop reset now holds OUT and the sense node at VSS, and is
+    released only once the supply is back above a PMOS and an NMOS
+    threshold (about 1 nA through two diodes, powered only while the reset
+    is held: 0.83, 1.16 and 1.42 V at fast_hot, tt and slow_cold). A bleed
+    device pulls the hold capacitor down while the reset is held, so that
+    the detector cannot fire again after the release. The start after a
+    deep dip is then the start from EN.
+  - The sense copy of N0 is an eighth of its width (was a quarter), so that
+    the injector lets go closer to the operating point, and the kick
+    capacitor of note 26 is gone: it lifted the sense node with the
+    supply's edge and drove the overshoot.
+
+  Tried and dropped, each in a scratch copy of the start-up on the full
+  sweep at the three corners:
+
+  - A replica of P3 between VREF and VG, mirrored into OUT, stopped the
+    wind-up in dips to 1.1 to 1.6 V (peaks 1.20 to 1.24 V). In normal
+    operation at ss, code 31, 125 C and 1.62 V, P3 itself sits at the edge
+    of saturation, and the replica leaked 0.1 nA into OUT: PSRR fell to
+    38 dB at code 31 at slow_cold and to 15 dB at 125 C and 1.62 V, and
+    VREF fell 1.3 mV at slow_cold. Weakened 30 times it no longer clamped
+    at fast_hot (1.36 to 1.39 V after dips to 1.3 V).
+  - A set input from N0 leaving saturation (OUT over VG by a threshold)
+    changed no figure, and was removed.
+  - A release of the reset by a pull-down gated by VDD drained the hold
+    capacitor in dips to 0.6 to 1.4 V, released the reset while the
+    supply was still low, and left the overshoot.
+  - The lvt injector at half width, and the kick capacitor with the new
+    clamp, lengthened the return at slow_cold to 20.9 and 27.7 us.
+
+  The corners run (all four hold and edge settings) gives peaks of 1.271,
+  1.207 and 1.280 V and returns of 14.1, 19.8 and 9.2 us at tt, slow_cold
+  and fast_hot, from 1.773 V and 14.4 us at tt before. The return at
+  slow_cold keeps only 0.2 us of margin.
+
+  The crossings run still misses the peak at two crossings of high supply
+  and -40 C: 1.364 V at ss_cold_high and 1.329 V at
+  ff_cold_high_passives_high, after dips to 1.3 V. There the injector takes
+  over again on the supply's return, because the pull-up chain carries
+  about twice its current at 1.98 V than at 1.62 V, and an eighth-width
+  sense copy lets go of OUT near its operating point. A sixth-width copy
+  held those peaks to 1.266 V but lengthened the return at slow_cold to
+  22.9 us, and a quarter-width copy to 28.0 us. The row is open in
+  signoff/pending.
+
+31. The first start from EN overshot to 1.77 V at fast_hot
+----------------------------------------------------------
+
+What failed
+  The first power-down cut the injector's supply and let the pull-up chain
+  charge the sense node to VDD while EN was low. When EN rose, VREF peaked
+  at 1.414, 1.360 and 1.774 V at tt, slow_cold and fast_hot (a scratch
+  copy of the enable bench).
+
+Cause
+  With the sense node at VDD the injector drove OUT 90 mV past its
+  operating point within 0.5 us, before the sense copy could pull the node
+  down.
+
+Fix
+  In power-down the chain's first device is off (its gate is on EN's
+  inverse) and the sense node is held at VSS, so that the start from EN is
+  the slow start of a power-up: peaks of 1.213, 1.196 and 1.276 V in the
+  same scratch deck, and 1.215, 1.198 and 1.279 V with the final start-up
+  in the enable bench (corners run). The chain left on in power-down is the planted fault
+  tests/faults/startup_pullup_without_enable.patch, caught by off_current.
+
+32. The flow's slack check passed a design without constraints
+--------------------------------------------------------------
+
+What failed
+  OpenSTA run on the routed sequencer without read_sdc printed every slack
+  as about 1e39 ns, with 47 unconstrained endpoints, and flow/run.sh read
+  those figures as met (a copy of flow/slack.tcl without read_sdc, on the
+  routed design).
+
+Cause
+  OpenSTA reports a slack of about 1e39 ns where no check has a required
+  time, and the script's pattern accepted any decimal number.
+
+Fix
+  slack.tcl writes its log in marked sections (clocks, slack, unconstrained
+  endpoints, area), and ``python3 -m samref.slack`` fails unless exactly one
+  clock of the period stated in flow/samref_seq.sdc exists, every slack is a
+  finite number below that period, and the only unconstrained endpoint is
+  the first flop of the comparator's synchroniser. tests/test_flow_slack.py
+  holds each case on logs of its own. The routed design's figures are
+  unchanged (setup 196.98 and 198.35 ns, hold 0.210 and 0.107 ns at the slow
+  and fast corners). OpenSTA's check_setup did not list an output whose
+  delay was removed with unset_output_delay after read_sdc, so that case
+  passes the third test; an SDC without the output delay is caught.
+
+33. The model printed a figure that was not a number
+----------------------------------------------------
+
+What failed
+  Coefficients with a NaN output time constant gave ``tau_us = nan`` and an
+  exit status of 0 from ``python3 -m samref.model --coefficients``. An
+  impedance run that never fell by 3 dB gave the time constant of its last
+  frequency.
+
+Cause
+  The model checked only the figures of its trim run, and read the pole by
+  interpolating over the whole impedance curve without asking whether it
+  crossed the 3 dB level.
+
+Fix
+  Every printed figure must be finite, the pole is read at the first fall
+  below 3 dB and the run fails without one, and the readers refuse
+  differing scale columns and coefficients with a missing or non-finite
+  sensitivity. tests/test_model_measure.py holds each case, and its 28
+  deliberate mutations of a copy of samref/model.py (a doubled P2 or R1
+  sensitivity, a flipped offset sign, a missing division by the eight Q2
+  units among them) were all caught in a scratch run. The model bench's
+  figures at tt were unchanged (1.5502% and 0.22918%).
+
+34. The pair's buses coupled A and B unevenly
+---------------------------------------------
+
+What failed
+  Extracted, the drawn pair coupled da to inb with 1.33 fF against 0.43 fF
+  for db to ina, da to the substrate with 4.17 fF against 5.82 fF for db,
+  and da to ina with 18.2 fF against 17.3 fF for db to inb (``signoff
+  extract`` of the pair's configuration).
+
+Cause
+  The four channel buses lay side by side. da ran nearest the gate contacts
+  of both halves, so it saw the inb contacts of the B halves, and db alone
+  faced the open edge below.
+
+Fix
+  Tail lines lie between the buses and along both edges of the channel (t,
+  ina, t, da, t, db, t, inb, t), with the gate buses outermost, and every
+  half takes the tail down to these lines over both of its side taps. The A
+  and B pairs now agree within 0.02 fF: da to inb 0.466 and db to ina
+  0.450 fF, da and db to the substrate 3.45 fF each. Each drain gains about
+  4.7 fF, mostly to the tail, and the loop's phase margin moved by 0.05
+  degrees at most (loop bench on the circuit before the start-up change).
+  The area grows from 3070 to 3401 um2, and gm is unchanged at 4.77, 5.35
+  and 4.11 uS. Drain buses outermost left da to inb at 0.517 fF, and tail
+  strips at the block's ends alone left ina and inb to the tail 0.18 fF
+  apart.
+
+35. The carry step was 5% above the others
+------------------------------------------
+
+What failed
+  With each code held for 20 us, the step from code 15 to 16 was 3.198 mV
+  at tt against 3.04 to 3.08 mV for the others. Over 300 mismatch samples at
+  tt it averaged 3.195 against 3.050 mV, with one sample at 0.2989%.
+
+Cause
+  Opening the MSB segment closes the four lower switches about 50 mV further
+  down the string, with less gate drive and more body bias, so their on
+  resistance exceeds what their widths give. In a DC run of R2's string with
+  its switches, the carry is 1717 Ohm against a mean of 1605 Ohm for the
+  other steps, while the segments themselves are binary. The copies, with
+  switches an eighth as wide, carry 2003 against 1436 Ohm.
+
+Fix
+  R2's MSB units are 0.02 um shorter than the LSB unit, and the copy MSB
+  units 0.165 um shorter than the copy LSB unit. R2's tuning piece gives
+  back the length that the MSB units gained, so VREF and the TC at mid code
+  are unchanged (1.200127 V and 22.459 ppm/C at tt, before the start-up
+  change). The carry is now 3.096 mV against a mean of 3.10 mV.
+
+36. The trim span was thin under mismatch
+-----------------------------------------
+
+What failed
+  2 of 300 mismatch samples at tt spanned less than 7.75% (7.739% at worst),
+  and 1 of 40 at slow_cold, run at 27 C (7.726%).
+
+Cause
+  The span follows P3's current, which the OTA offset and the mirror spread
+  vary. Its sigma is 0.058%, against a nominal margin of 0.10% at slow_cold.
+
+Fix
+  The LSB unit goes from 6.09 to 6.215 um and the copy LSB unit from 7.45 to
+  7.56 um, for a mean step of 0.2585% at tt. The model's trimmed 3 sigma
+  rises from 0.229 to 0.230 to 0.233% over the three corners. ``make
+  trim-mc`` records the span and steps of 300 samples at tt and 40 at
+  slow_cold in doc/trim_mc.rst.
+
+37. The trim bench read unsettled levels
+----------------------------------------
+
+What failed
+  At the end of its 10 us dwell the trim bench read the steps alternating:
+  3.09 to 3.16 mV for codes that set bit 0 and 2.95 to 2.99 mV for the
+  others at tt. It read the carry step as 3.080 mV against 3.198 mV
+  settled, so the bench could not see note 35.
+
+Cause
+  VREF rings after each code change and is still 0.04 to 0.08 mV off 9.5 us
+  later.
+
+Fix
+  The bench holds each code for 20 us. Its levels agree with a 40 us dwell
+  to 0.00005% at slow_cold and fast_hot, and a run takes about 25 s instead
+  of 13 s.

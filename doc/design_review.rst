@@ -373,3 +373,155 @@ scripts and the other tests were not read again.
        A wider start-up spread must widen that input.
      - startup_time; seq_bench.
 
+
+Review of the drawn core, the model and the sequencer
+-----------------------------------------------------
+
+Cases found by dips of every depth, every trim code at seven corners and
+crossings, longer mismatch runs, trims of mismatch samples on transistors,
+deliberate layout slips, mutants of the sequencer and a read of the model's
+inputs. Rows 2, 3, 4, 10, 11, 14, 15, 16 and 18 belong to the drawing of the
+remaining leaves and to the trim comparator, which are not built yet; their
+fixes are planned and nothing covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 37 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. The supply-drop reset missed dips to 1.0 to 1.3 V: VREF peaked at
+       1.76 V (tt) and 1.87 V (fast_hot), and VG's return cleared the reset
+       while the supply was still low.
+     - serious
+     - Replica load clamp (N0 held to twice the load's current density), an
+       lvt diode holding OUT within a threshold of VG, a reset released only
+       once the supply is back above a PMOS and an NMOS threshold, with its
+       hold capacitor bled while it is held, and the sense node held low so
+       that every restart is the start from EN (design notes, "VREF peaked
+       at 1.77 to 1.87 V after dips of middle depth"). The supply bench
+       dips to every level from 1.9 V to 0 V in 0.1 V steps, held 10 and
+       50 us, with 10 ns and 1 us edges.
+     - supply_peak, supply_return, supply_final over the sweep at every
+       corner (1.280 V, 19.8 us, 1.1957 V at worst in ``signoff sim`` of
+       the supply bench at the three corners); supply_step_min and its
+       fault. The crossings run misses the peak at ss_cold_high (1.364 V),
+       listed in signoff/pending.
+   * - 2. The trimmed spread rests on a comparator that the IP does not
+       contain.
+     - serious
+     - Not built yet: a transistor-level comparator with its offset taken
+       out, and the model taking its residual from the comparator's bench.
+     - Nothing yet.
+   * - 3. LVS does not compare resistor bodies, so a unit moved from R1 to
+       R2 could pass it once samref_res is drawn.
+     - serious, for drawing samref_res
+     - Not built yet: a row that counts units and body area per chain from
+       the drawn GDS, planted with that slip.
+     - Nothing yet (samref_res is simulated from the schematic).
+   * - 4. The centroid rows see first moments only.
+     - minor
+     - Not built yet: a second-moment figure per matched group.
+     - Nothing yet.
+   * - 5. The pair's buses were uneven: da to inb 1.33 fF against db to ina
+       0.43 fF.
+     - minor
+     - Tail lines between the channel buses and at its edges, gate buses
+       outermost, each half tied to them at both sides (design notes, "The
+       pair's buses coupled A and B unevenly"). Every A/B pair now agrees
+       within 0.02 fF (da to inb 0.466, db to ina 0.450 fF).
+     - The pair's analog run (DRC, LVS, gm 4.77, 5.35, 4.11 uS, centroid
+       0 um); couplings from ``signoff extract``; tests/test_centroids.py.
+   * - 6. PSRR's worst code was not a trim end: code 28 at slow_cold.
+     - minor
+     - The crossings run sweeps every code; psrr_trim_ends and
+       psrr_trim_ends_hot_low_supply hold codes 0, 28 and 31. A sweep of
+       every code at the three corners put the worst at code 28 at
+       slow_cold again (47.81 dB, against 47.99 dB at code 31).
+     - psrr_trim_ends, psrr_trim_ends_hot_low_supply; crossings run (47.23
+       dB at worst, code 31 at ss_hot_low_passives_low).
+   * - 7. Phase margin is thinnest at code 0 on the fast corners (58.0
+       degrees at fast_hot).
+     - minor
+     - Project row phase_margin_trim_ends at codes 0 and 31, every corner.
+     - phase_margin_trim_ends (57.55 degrees at fast_hot, code 0, in
+       ``signoff sim`` of the loop bench); crossings run.
+   * - 8. The trim span was thin under mismatch: 2 of 40 samples at
+       slow_cold spanned 7.740%.
+     - minor
+     - Mean step 0.2585% at tt, LSB unit 6.215 um (design notes, "The trim
+       span was thin under mismatch").
+     - trim_span at every corner; ``make trim-mc`` (doc/trim_mc.rst), 300
+       samples at tt and 40 at slow_cold at 27 C.
+   * - 9. Little supply rejection at high frequency.
+     - note
+     - The psrr bench prints the rejection at 100 kHz and 1 MHz, and the
+       datasheet gives it (15.9 to 20.8 dB over the three corners and codes
+       0, 16, 28 and 31).
+     - psrr bench.
+   * - 10. The compensation MIM is 76 by 76 um, over the kit cell's 30 um.
+     - minor, for drawing the load
+     - Not built yet: an array of equal units.
+     - Nothing yet (samref_ota_load is simulated from the schematic).
+   * - 11. The sequencer bench cannot see the majority vote; its reference
+       restates the RTL's rule.
+     - serious
+     - Not built yet: a comparator with noise and offset in the bench, parts
+       near the threshold, an independent expected code and the two
+       mutants as planted cases.
+     - Nothing yet.
+   * - 12. The flow's slack check passed a design timed without its
+       constraints (slacks of about 1e39 ns).
+     - serious
+     - flow/run.sh hands slack.tcl's log to ``python3 -m samref.slack``,
+       which fails unless one clock of the period stated in
+       flow/samref_seq.sdc exists, every slack is a finite number below
+       that period, and the only unconstrained endpoint is the first flop
+       of the comparator's synchroniser.
+     - tests/test_flow_slack.py with the logs in tests/cases/flow_slack_*;
+       slack.tcl run on the routed design without read_sdc fails with "0
+       clocks (none), not one".
+   * - 13. The model's measurement functions had no known-answer tests: a
+       doubled P2 or R1 sensitivity kept the model_agreement goal.
+     - serious
+     - Every measurement function of samref/model.py is fed a synthetic
+       input with a known answer. A figure that is not a number, an
+       impedance run that never falls by 3 dB and a file with differing
+       scale columns now fail. The model's figures are unchanged (1.550%
+       and 0.229% at tt in the model bench).
+     - tests/test_model_measure.py; tests/test_budget.py (the budget's
+       sensitivities within 3% of the model's at tt, Q3 and Rs within 5%).
+   * - 14. A reset of the sequencer undoes the trim.
+     - serious
+     - Not built yet: a code input with a load.
+     - Nothing yet.
+   * - 15. The reset test cannot see a register left out of reset.
+     - minor
+     - Not built yet.
+     - Nothing yet (seq_bench sees it as a missing DONE).
+   * - 16. Thin settle margin: 6.3 to 7.26 us against an 8 us wait.
+     - minor
+     - Not built yet: the self-trim run on transistors.
+     - Nothing yet.
+   * - 17. The README's two commands failed on a fresh machine: ``make``
+       stopped at a missing gdstk and ``make check`` at a missing pytest.
+     - serious for users
+     - The Makefile builds the venv with the pinned packages, and puts it
+       first on PATH for the benches' scripts; .ci/run installs the system
+       tools and calls ``make check``.
+     - .ci/run on a clean clone with an empty HOME.
+   * - 18. The model's trimmed TC is optimistic.
+     - minor
+     - Not built yet: block benches at -40 and 125 C and per-temperature
+       device errors in the model.
+     - Nothing yet (trimmed_tc is a stretch row).
+   * - 19. The MSB carry step is too large in some parts.
+     - minor
+     - R2's MSB units 0.02 um and the copy MSB units 0.165 um shorter than
+       their LSB units, R2's tuning piece keeping mid code, and a trim bench
+       that holds each code 20 us, since at 10 us it read the carry 0.12 mV
+       low (design notes, "The carry step was 5% above the others" and "The
+       trim bench read unsettled levels").
+     - trim_step_max at every corner; ``make trim-mc`` (doc/trim_mc.rst).

@@ -189,3 +189,17 @@ Limits of the model
   1 Hz, which two decisions of one search share, is counted as if it were
   not shared.
 - The comparator offset is a stated input, not a simulated block.
+
+Tests
+-----
+
+tests/test_model_measure.py feeds each measurement function a synthetic
+input whose answer is known: block-bench tables laid out in each deck's
+vector order with exact sample sigmas, core sweeps with set slopes and signs
+for every perturbation, trim levels with set drifts, and hand-set device
+draws. The tests hold the pnp sigma's division by the eight Q2 units, the
+VBE-to-IS sign, the offset's sign, each segment counting only while its bit
+is 1, and the step and time-constant figures. Short, garbled, non-finite or
+missing inputs must fail. tests/test_budget.py holds the error budget's
+sensitivities within 3% of the saved tt coefficients (5% for Q3 and Rs, the
+two smallest terms); they agreed within 2.3% when the test was written.

@@ -15,15 +15,10 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 "${flow[@]}" finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; exit 1; }
 
 # SLACK AT EACH CORNER
+# A design timed without its constraints still prints every slack, as about
+# 1e39 ns, so python3 -m samref.slack holds the log to the stated clock
 "${flow[@]}" run RUN_SCRIPT="$root/flow/slack.tcl" > "$work/slack.log" 2>&1 || { cat "$work/slack.log" >&2; exit 1; }
-for figure in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns; do
-  line="$(grep -E "^$figure = -?[0-9]+\.[0-9]+$" "$work/slack.log")" || { echo "no $figure in $work/slack.log" >&2; exit 1; }
-  echo "$line"
-done
-
-area="$(sed -nE 's/^Design area ([0-9.]+) um\^2.*/\1/p' "$work/slack.log")"
-[ -n "$area" ] || { echo "no design area in $work/slack.log" >&2; exit 1; }
-echo "area_um2 = $area"
+(cd "$root" && python3 -m samref.slack "$work/slack.log" --sdc "$root/flow/samref_seq.sdc")
 
 # ROUTE VIOLATIONS
 # The router prints its count after every iteration; the last one stands

@@ -158,7 +158,10 @@ PAIR_HALF = 3 * PAIR_STRIP + 2 * PAIR_LENGTH
 PAIR_PITCH = 21.0                         # n-wells 1.38 um apart
 PAIR_ORDER = "abba"
 PAIR_TAP = (PAIR_WIDTH + 0.40, PAIR_WIDTH + 0.81)
-PAIR_BUSES = ["da", "ina", "inb", "db"]   # channel, top to bottom
+# Tail lines part the channel buses and close it at both edges, and the gate buses lie
+# outermost: da and db then see the same neighbours, and only ina and inb face the gate
+# contacts above the channel.
+PAIR_BUSES = ["t", "ina", "t", "da", "t", "db", "t", "inb", "t"]  # channel, top to bottom
 PAIR_BUS_TOP = -2.0
 PAIR_BUS_PITCH = 0.8
 
@@ -207,6 +210,13 @@ def pair_half(cell, x0, gate, drain, bus_y):
         box(cell, "li1", side + 0.04, 0.04, side + 0.37, tap_y1 - 0.04)
         pair_cuts(cell, "licon", side + 0.12, 0.12, side + 0.29, tap_y0 - 0.12, 0.17, 0.34)
 
+        # Every half takes the tail down to the channel's tail lines at both sides, so
+        # that the outer halves see no more of the tail than the inner ones.
+        box(cell, "met1", side + 0.04, bus_y[-1] - 0.2, side + 0.37, tap_y1)
+        for bus, y in zip(PAIR_BUSES, bus_y):
+            if bus == "t":
+                box(cell, "via", side + 0.13, y - 0.075, side + 0.28, y + 0.075)
+
     # gates, contacted below the diffusion
     box(cell, "npc", x0 + 0.2, -0.72, right - 0.2, -0.35)
     for gx in (x0 + PAIR_STRIP, x0 + 2 * PAIR_STRIP + PAIR_LENGTH):
@@ -243,7 +253,8 @@ def draw_pair(library, pdk_root):
     label(cell, "met1", "t", left + 0.5, (tap_y0 + tap_y1) / 2)
     for name, y in zip(PAIR_BUSES, bus_y):
         box(cell, "met2", left, y - 0.2, right, y + 0.2)
-        label(cell, "met2", name, left + 0.5, y)
+        if name != "t":
+            label(cell, "met2", name, left + 0.5, y)
     return cell
 
 

@@ -13,7 +13,8 @@ ROW_LINE = re.compile(r"^row (?P<name>[a-z_0-9]+), (?P<rest>.+)$")
 SHOWN = {
     "vref": ["vref_v", "idd_ua", "startup_ua"],
     "startup": ["settle_us", "vref_final_v", "vref_peak_v"],
-    "supply": None,
+    "supply": ["dips", "peak_v", "peak_dip_v", "return_us", "return_dip_v", "vref_final_v"],
+    "enable": ["off_na", "off_vref_mv", "settle_us", "vref_peak_v"],
     "supply_step": ["vref_min_v", "vref_final_v"],
     "tc": ["tc_ppm", "vref_27c_v"],
     "latch": ["vref_v"],
@@ -62,7 +63,9 @@ def document(corners, results, rows, command):
            f"``{command}``. Each bench ran once at each crossing below, without",
            "mismatch, with the pnp array, the OTA pair and the mirror extracted from",
            "their layouts and the other blocks from the schematic. The rows are those",
-           "of signoff/samref.toml, judged at the crossings.", ""]
+           "of signoff/samref.toml, judged at the crossings. Rows that the configuration",
+           "holds at tt alone (vref_typical, supply_current, off_current) are judged",
+           "here at every crossing too, so a miss of theirs is a figure, not a missed row.", ""]
 
     out += ["Crossings", "---------", ""]
     out += table(["crossing", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],

@@ -112,14 +112,16 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
     return dips, final
 
 
-def supply_figures(times, vdd, vref):
-    dips, final = supply_dips(times, vdd, vref)
+def supply_figures(times, vdd, vref, settled=0.98):
+    dips, final = supply_dips(times, vdd, vref, settled=settled)
     figures = {}
-    for number, dip in enumerate(dips, 1):
-        for name, value in dip.items():
-            figures[f"dip{number}_{name}"] = value
-    figures["peak_v"] = max(dip["peak_v"] for dip in dips)
-    figures["return_us"] = max(dip["return_us"] for dip in dips)
+    highest = max(dips, key=lambda dip: dip["peak_v"])
+    slowest = max(dips, key=lambda dip: dip["return_us"])
+    figures["dips"] = len(dips)
+    figures["peak_v"] = highest["peak_v"]
+    figures["peak_dip_v"] = highest["vdd_min_v"]
+    figures["return_us"] = slowest["return_us"]
+    figures["return_dip_v"] = slowest["vdd_min_v"]
     figures["vref_final_v"] = final
     return figures
 
@@ -184,6 +186,9 @@ def main(argv=None):
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
     parser.add_argument("--dwell", type=float, default=10e-6)
+    parser.add_argument("--file", help="the curve to read, where it is not the bench's own name")
+    parser.add_argument("--settled", type=float, default=0.98,
+                        help="share of the final supply above which a dip has ended")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
 
@@ -191,13 +196,13 @@ def main(argv=None):
         temps, (vref,) = read_columns(folder / "tc.txt", 1)
         figures = tc_figures(temps, vref)
     elif args.figure == "startup":
-        times, (vref,) = read_columns(folder / "startup.txt", 1)
+        times, (vref,) = read_columns(folder / (args.file or "startup.txt"), 1)
         settle, final = settle_time(times, vref, args.ramp_end)
         figures = {"settle_us": settle * 1e6, "vref_final_v": final,
                    "vref_peak_v": peak_after(times, vref, args.ramp_end)}
     elif args.figure == "supply":
         times, (vdd, vref) = read_columns(folder / "supply.txt", 2)
-        figures = supply_figures(times, vdd, vref)
+        figures = supply_figures(times, vdd, vref, args.settled)
     elif args.figure == "step":
         times, (_, vref) = read_columns(folder / "supply_step.txt", 2)
         _, final = settle_time(times, vref, args.start)

@@ -90,6 +90,8 @@ def read_table(path, columns, rows=None):
     if rows is not None and len(values) != rows:
         raise ModelError(f"{path}: expected {rows} rows, got {len(values)}")
     table = numpy.array(values)
+    if numpy.any(table[:, 0::2] != table[:, :1]):
+        raise ModelError(f"{path}: the vectors' scale columns differ")
     return table[:, 0], table[:, 1::2]
 
 
@@ -151,7 +153,14 @@ def operating_point(work, header, netlist):
     deck = core_deck(head, MID_CODE, "", "op", [OPERATING_VECTORS[name] for name in names], "op.txt")
     run_deck(deck, work / "core_op" / "core_op.sp")
     _, table = read_table(work / "core_op" / "op.txt", len(names), rows=1)
-    point = dict(zip(names, table[0]))
+    return read_point(table[0])
+
+
+def read_point(row):
+    """The core's operating point from its op row, with R1, R2 and Rs from their voltages and currents."""
+    if len(row) != len(OPERATING_VECTORS):
+        raise ModelError(f"the operating point has {len(row)} values, expected {len(OPERATING_VECTORS)}")
+    point = dict(zip(OPERATING_VECTORS, row))
     if not 1.0 < point["vref"] < 1.4 or point["branch"] <= 0:
         raise ModelError(f"the core is not at its operating point: VREF {point['vref']:.4f} V")
     point["r1"] = (point["b"] - point["e2"]) / point["r1_current"]
@@ -178,6 +187,9 @@ def perturbations(point):
     }
 
 
+PERTURBED = ("vos", "p0", "p1", "p2", "p3", "q1", "q2", "q3", "r1", "r2", "rs")
+SENSITIVITIES = ("offset", "p0", "p1", "p2", "p3", "q1", "q2_unit", "q3", "r1", "r2_per_share", "rs")
+
 SWEEP = f"dc temp {SWEEP_TEMPERATURES_C[0]:g} {SWEEP_TEMPERATURES_C[-1]:g} 5"
 SWEEP_VECTORS = ["v(vref0)", "i(v.x0.vq1)", "v(x0.b)-v(x0.e2)", "i(v.x0.vq2)",
                  "v(vref0)-v(x0.e3)", "i(v.x0.vq3)", "i(v.x0.vrs)"]
@@ -188,14 +200,19 @@ def sweep_job(work, header, netlist, name, code, settings):
     head = deck_head(f"SAMREF error model, core sweep {name}", header, netlist)
     vectors = SWEEP_VECTORS if name.startswith("nominal") else ["v(vref0)"]
     run_deck(core_deck(head, code, settings, SWEEP, vectors, "sweep.txt"), folder / "sweep.sp")
-    temps, table = read_table(folder / "sweep.txt", len(vectors), rows=len(SWEEP_TEMPERATURES_C))
+    return name, read_sweep(folder / "sweep.txt", len(vectors))
+
+
+def read_sweep(path, columns):
+    """A temperature sweep of the core on the model's temperature grid; VREF comes first."""
+    temps, table = read_table(path, columns, rows=len(SWEEP_TEMPERATURES_C))
     if not numpy.allclose(temps, SWEEP_TEMPERATURES_C):
-        raise ModelError(f"{folder}: the sweep does not run from -40 to 125 C in 5 C steps")
+        raise ModelError(f"{path}: the sweep does not run from -40 to 125 C in 5 C steps")
     if table[:, 0].min() < 1.0:
-        raise ModelError(f"{folder}: VREF falls to {table[:, 0].min():.3f} V, the core is not running")
+        raise ModelError(f"{path}: VREF falls to {table[:, 0].min():.3f} V, the core is not running")
 
     # 27 C lies between two points of the sweep; the curvature over 5 C is a few microvolts
-    return name, numpy.column_stack([numpy.interp(TEMPERATURES_C, temps, column) for column in table.T])
+    return numpy.column_stack([numpy.interp(TEMPERATURES_C, temps, column) for column in table.T])
 
 
 def level_job(work, header, netlist, code):
@@ -225,16 +242,44 @@ def noise_job(work, header, netlist):
         ".endc", ".end",
     ]
     log = run_deck("\n".join(lines) + "\n", folder / "noise.sp")
-    unit_ohm = None
-    for line in log.read_text().splitlines():
-        if line.strip().startswith("unit_ohm"):
-            unit_ohm = float(line.split("=")[1])
-    if unit_ohm is None or not unit_ohm > 0:
-        raise ModelError(f"{log}: no resistance for the noise check of res_high_po")
+    unit_ohm = read_unit_ohm(log)
     _, unit = read_table(folder / "unit_noise.txt", 1)
     frequency, density = read_table(folder / "vref_noise.txt", 1)
     impedance_frequency, impedance = read_table(folder / "vref_impedance.txt", 1)
     return unit_ohm, unit[:, 0], frequency, density[:, 0], impedance_frequency, impedance[:, 0]
+
+
+def read_unit_ohm(log):
+    unit_ohm = None
+    for line in pathlib.Path(log).read_text().splitlines():
+        if line.strip().startswith("unit_ohm"):
+            try:
+                unit_ohm = float(line.split("=")[1])
+            except (IndexError, ValueError):
+                raise ModelError(f"{log}: unreadable resistance line: {line.strip()}") from None
+    if unit_ohm is None or not unit_ohm > 0:
+        raise ModelError(f"{log}: no resistance for the noise check of res_high_po")
+    return unit_ohm
+
+
+def unit_noise_ratio(unit_ohm, density):
+    """Noise of the lone res_high_po unit against 4kTR; a card that makes no noise would hide most of VREF's."""
+    expected = math.sqrt(4 * BOLTZMANN * (TRIM_TEMPERATURE_C + 273.15) * unit_ohm)
+    ratio = density.mean() / expected
+    if not 0.7 < ratio < 1.4:
+        raise ModelError(f"res_high_po unit noise {density.mean():.3g} V/rtHz against 4kTR {expected:.3g}")
+    return float(ratio)
+
+
+def output_tau_us(frequency, impedance):
+    """Settling time constant after a code change, from the output's own pole, where |Z| first falls by 3 dB."""
+    level = impedance[0] / math.sqrt(2)
+    below = numpy.nonzero(impedance < level)[0]
+    if len(below) == 0:
+        raise ModelError("the output impedance does not fall by 3 dB within the run")
+    end = below[0]
+    corner = numpy.interp(level, [impedance[end], impedance[end - 1]], [frequency[end], frequency[end - 1]])
+    return 1e6 / (2 * math.pi * corner)
 
 
 # BLOCK BENCHES
@@ -326,12 +371,18 @@ def block_job(work, header, netlist, block, batch, point):
     seed = BLOCK_SEEDS[block] + batch
     deck = block_deck(block, header, netlist, seed, block_parameters(point), body, analysis, vectors, "samples.txt")
     run_deck(deck, folder / f"{block}.sp")
+    return block, batch, read_samples(folder, block, len(vectors))
+
+
+def read_samples(folder, block, columns):
+    """One block deck's values, in the order of its vectors; the pair's as rows before and after the gate step."""
+    folder = pathlib.Path(folder)
     if block == "pair":
-        _, zero = read_table(folder / "samples.txt.zero", len(vectors), rows=1)
-        _, step = read_table(folder / "samples.txt.step", len(vectors), rows=1)
-        return block, batch, numpy.stack([zero[0], step[0]])
-    _, table = read_table(folder / "samples.txt", len(vectors), rows=1)
-    return block, batch, table[0]
+        _, zero = read_table(folder / "samples.txt.zero", columns, rows=1)
+        _, step = read_table(folder / "samples.txt.step", columns, rows=1)
+        return numpy.stack([zero[0], step[0]])
+    _, table = read_table(folder / "samples.txt", columns, rows=1)
+    return table[0]
 
 
 def mirror_shares(outputs):
@@ -406,6 +457,9 @@ def block_statistics(results, point):
 
 def sensitivities(sweeps, point):
     """dVREF per unit of each device error, at every temperature of the sweep."""
+    missing = [name for name in ("nominal",) + PERTURBED if name not in sweeps]
+    if missing:
+        raise ModelError(f"no core sweep for {', '.join(missing)}")
     nominal = sweeps["nominal"]
     vref = nominal[:, 0]
     branch = nominal[:, 1]
@@ -567,9 +621,16 @@ def load_coefficients(path=COEFFICIENTS):
             raise ModelError(f"{path}: no {key} section")
     if numpy.shape(coefficients["levels"]) != (CODES, len(TEMPERATURES_C)):
         raise ModelError(f"{path}: expected {CODES} trim levels at {len(TEMPERATURES_C)} temperatures")
+    for name in SENSITIVITIES:
+        if name not in coefficients["sensitivity"]:
+            raise ModelError(f"{path}: no sensitivity {name}")
     for name, values in coefficients["sensitivity"].items():
         if len(values) != len(TEMPERATURES_C):
             raise ModelError(f"{path}: sensitivity {name} does not cover the temperature grid")
+        if not numpy.all(numpy.isfinite(values)):
+            raise ModelError(f"{path}: sensitivity {name} is not a number at every temperature")
+    if not numpy.all(numpy.isfinite(coefficients["levels"])):
+        raise ModelError(f"{path}: a trim level is not a number")
     return coefficients
 
 
@@ -610,24 +671,18 @@ def characterise(work, header, netlist, jobs):
     unit_ohm, unit_noise, frequency, density, impedance_frequency, impedance = next(
         result for function, result in results if function is noise_job)
 
-    # A res_high_po card that makes no noise would hide most of VREF's noise
-    expected = math.sqrt(4 * BOLTZMANN * (TRIM_TEMPERATURE_C + 273.15) * unit_ohm)
-    if not 0.7 < unit_noise.mean() / expected < 1.4:
-        raise ModelError(f"res_high_po unit noise {unit_noise.mean():.3g} V/rtHz against 4kTR {expected:.3g}")
-
-    # Settling after a code change: the output's own pole, where |Z| falls by 3 dB
-    corner = numpy.interp(impedance[0] / math.sqrt(2), impedance[::-1], impedance_frequency[::-1])
+    noise_ratio = unit_noise_ratio(unit_ohm, unit_noise)
     return {
         "point": point,
         "blocks": block_statistics(blocks, point),
         "sensitivity": {name: list(map(float, values)) for name, values in sensitivities(sweeps, point).items()},
         "levels": [list(map(float, row)) for row in nominal_levels(numpy.array([levels[c] for c in range(CODES)]), sweeps)],
         "noise": {
-            "unit_noise_ratio": float(unit_noise.mean() / expected),
+            "unit_noise_ratio": noise_ratio,
             "band_01_10hz_vrms": band_rms(frequency, density, 0.1, 10.0),
             "band_10hz_100khz_vrms": band_rms(frequency, density, 10.0, 100e3),
             "decision_vrms": band_rms(frequency, density, 0.1, DECISION_BANDWIDTH_HZ),
-            "tau_us": 1e6 / (2 * math.pi * corner),
+            "tau_us": output_tau_us(impedance_frequency, impedance),
         },
     }
 
@@ -707,10 +762,11 @@ def main(argv=None):
         result = evaluate(coefficients, args.samples, args.seed, args.comparator_sigma_mv * 1e-3, parts)
         if args.parts:
             write_parts(args.parts, parts)
-        lines = [f"{name} = {value:.6g}" for name, value in figures(coefficients, result, args.comparator_sigma_mv)]
-        for value in result.values():
+        printed = figures(coefficients, result, args.comparator_sigma_mv)
+        for name, value in list(result.items()) + printed:
             if not math.isfinite(value):
-                raise ModelError("a figure of the model is not a number")
+                raise ModelError(f"the model's {name} is not a number")
+        lines = [f"{name} = {value:.6g}" for name, value in printed]
     except (ModelError, OSError, KeyError, ValueError, TypeError, IndexError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

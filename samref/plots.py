@@ -50,7 +50,7 @@ def plot_tc(corners, out):
     save(fig, out / "plot_tc.png")
 
 
-def plot_trim(corners, out, start=60e-6, dwell=10e-6):
+def plot_trim(corners, out, start=60e-6, dwell=20e-6):
     from samref.figures import trim_figures
     fig, axis = figure()
     for corner in CORNERS:
@@ -94,18 +94,22 @@ def plot_loop(corners, out):
 
 
 def plot_startup(corners, out):
-    fig, (start_axis, dip_axis) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
+    fig, (start_axis, dip_axis, enable_axis) = plt.subplots(1, 3, figsize=(11.0, 3.2), dpi=100)
     for corner in CORNERS:
         times, (vref,) = curve(corners, "startup", corner, "startup.txt")
         start_axis.plot([t * 1e6 for t in times], vref, label=corner)
-        times, (_, vref) = curve(corners, "supply", corner, "supply.txt", 2)
-        dip_axis.plot([t * 1e6 for t in times], vref, label=corner)
+        times, (_, vref) = curve(corners, "supply", f"{corner}_edge_1u_hold_10u", "supply.txt", 2)
+        dip_axis.plot([t * 1e3 for t in times], vref, label=corner, linewidth=0.6)
+        times, (vref,) = curve(corners, "enable", corner, "enable.txt")
+        enable_axis.plot([t * 1e6 for t in times], vref, label=corner)
     start_axis.set_title("Start-up, 10 us ramp")
-    dip_axis.set_title("Dips to half the supply and to 0 V")
-    for axis in (start_axis, dip_axis):
+    dip_axis.set_title("Dips from 1.9 V down to 0 V, 10 us, 1 us edges")
+    enable_axis.set_title("EN low from 100 to 200 us")
+    for axis in (start_axis, dip_axis, enable_axis):
         axis.set_xlabel("time (us)")
         axis.set_ylabel("VREF (V)")
         axis.grid(True, linewidth=0.4)
+    dip_axis.set_xlabel("time (ms)")
     start_axis.legend()
     save(fig, out / "plot_startup.png")
 

@@ -1,5 +1,5 @@
 * SAMREF trimmed bandgap reference, top level
-.subckt samref vdd vss vref trim4 trim3 trim2 trim1 trim0
+.subckt samref vdd vss en vref trim4 trim3 trim2 trim1 trim0
 xmirror vdd vg d1 d2 vref samref_mirror
 xpnp a e2 e3 vss samref_pnp
 xres d1 a d2 b e2 vref t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 vss samref_res
@@ -8,6 +8,6 @@ xtrima vdd d1 ta4 ta3 ta2 ta1 ta0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_
 xtrimb vdd d2 tb4 tb3 tb2 tb1 tb0 trim4 trim3 trim2 trim1 trim0 samref_trim lsb_w=16
 xota t a b out vg da vss samref_ota
 xbias vdd out t vss samref_bias
-xstart vdd out da vg vss samref_startup
+xstart vdd en out da vg vref vss samref_startup
 xwires a b out vref d1 d2 vss samref_wires
 .ends samref

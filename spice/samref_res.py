@@ -5,21 +5,31 @@ import argparse
 import sys
 
 # R1 and R2 share one unit so that heads and bodies keep the same ratio over
-# temperature and corners; the trim LSB unit is shorter, of the same width.
+# temperature and corners; the trim LSB unit is shorter, of the same width. Its
+# length gives a mean step of 0.259% at tt, which keeps the span above 7.75% at
+# slow_cold under mismatch (0.057% sigma of span).
 UNIT = {"w": 1.41, "l": 18.0}
-LSB = {"w": 1.41, "l": 6.09}
+LSB = {"w": 1.41, "l": 6.215}
+# The MSB units are 0.02 um shorter than the LSB unit. When the MSB segment opens,
+# the four lower switches close about 16 LSB further down the string, with less
+# gate drive and more body bias, so their on resistance exceeds what their widths
+# give. With equal units the step from code 15 to 16 is 5% above the others.
+MSB = {"w": 1.41, "l": 6.195}
 # Rd1 and Rd2 carry copies of the trim segments, so that P1 and P2 follow P3's
 # VSD at every code. Their switches are an eighth of R2's to keep charge off the
 # high-impedance drains, and each copy LSB is made longer by its switch's 0.4 kOhm
 # more on resistance: the drains then step with VREF (Rs takes part of P3's current).
-COPY_LSB = {"w": 1.41, "l": 7.45}
+# The copy MSB units are shortened by the same rule, against the copy switches'
+# own excess at the carry (0.57 kOhm with equal units).
+COPY_LSB = {"w": 1.41, "l": 7.56}
+COPY_MSB = {"w": 1.41, "l": 7.395}
 DRAIN = {"w": 0.35, "l": 52.0}
 SHUNT = {"w": 0.35, "l": 640.0}
 
 DEFAULTS = {
     "r1_units": 6,
     "r2_units": 52,
-    "r2_tune_l": 11.0,
+    "r2_tune_l": 9.32,  # TC null at 11 um, less the 16 x 0.105 um that the MSB units gained
     "drain_units": 4,
     "shunt_units": 16,
     "shunt_l": SHUNT["l"],
@@ -36,11 +46,11 @@ def chain(prefix, top, bottom, count, size):
     return [resistor(f"{prefix}_{k}", nodes[k], nodes[k + 1], size) for k in range(count)]
 
 
-def segments(prefix, taps, size):
+def segments(prefix, taps, size, msb_size):
     """Binary trim segments of 16, 8, 4, 2 and 1 units between six taps, MSB first."""
     lines = []
     for bit in range(4, -1, -1):
-        lines += chain(f"{prefix}{bit}", taps[4 - bit], taps[5 - bit], 2 ** bit, size)
+        lines += chain(f"{prefix}{bit}", taps[4 - bit], taps[5 - bit], 2 ** bit, msb_size if bit == 4 else size)
     return lines
 
 
@@ -56,7 +66,7 @@ def netlist(p):
         "* TRIM SEGMENTS",
         "* 16, 8, 4, 2 and 1 LSB units at the top of R2, next to VBG",
     ]
-    lines += segments("rs", ["vbg", "t4", "t3", "t2", "t1", "t0"], LSB)
+    lines += segments("rs", ["vbg", "t4", "t3", "t2", "t1", "t0"], LSB, MSB)
     lines += ["", f"* R2 body, {p['r2_units']} units and a piece {p['r2_tune_l']:g} um long of the same width:",
               "* the TC null found by samref.tcnull, with the shunt length below"]
     if p["r2_tune_l"] > 0:
@@ -68,9 +78,9 @@ def netlist(p):
         "",
         "* Rd1 and Rd2 lift the drains of P1 and P2 to the level of P3's, with",
         "* segment copies switched by the same bits",
-        *segments("ra", ["d1", "ta4", "ta3", "ta2", "ta1", "ta0"], COPY_LSB),
+        *segments("ra", ["d1", "ta4", "ta3", "ta2", "ta1", "ta0"], COPY_LSB, COPY_MSB),
         *chain("rd1", "ta0", "a", p["drain_units"], DRAIN),
-        *segments("rb", ["d2", "tb4", "tb3", "tb2", "tb1", "tb0"], COPY_LSB),
+        *segments("rb", ["d2", "tb4", "tb3", "tb2", "tb1", "tb0"], COPY_LSB, COPY_MSB),
         *chain("rd2", "tb0", "b", p["drain_units"], DRAIN),
         "",
         "* Shunt Rs from VBG, about 39 times R2, scales the null to 1.200 V",

@@ -1,10 +1,12 @@
-* Start-up: sources current into OUT until an NMOS copy of N0 conducts
-.subckt samref_startup vdd out da vg vss
+* Start-up, supply supervision and power-down of the core
+.subckt samref_startup vdd en out da vg vref vss
 
-* Pull-up on the sense node, eight long devices in series with the gate on VSS.
-* Its current is what the start-up leaves on once the core runs.
+* START-UP
+* Pull-up on the sense node, eight long devices in series. Its current is what
+* the start-up leaves on once the core runs. The first device is gated by EN, so
+* that the chain is off in power-down.
 * L = 15 because the L = 20 bin at W = 0.42 has a negative PCLM at ss above 85 C.
-xpu1 vdd vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1 vdd enb pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu3 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu4 pu3 vss pu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -13,50 +15,75 @@ xpu6 pu5 vss pu6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.121
 xpu7 pu6 vss pu7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu8 pu7 vss sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Sense copy of N0 at a quarter of its width: it can sink 0.5 uA, well above the pull-up
-xns sense out vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=4 nf=1 ad=1.914 as=1.914 pd=14.18 ps=14.18
-
-* Kick on the sense node: a rising supply lifts it at once, so that the injector
-* need not wait for the pull-up chain to charge (about 10 us at slow_cold after
-* a dip to 0 V). The sense copy holds the node down while the core runs.
-xck vdd sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Sense copy of N0 at an eighth of its width: the injector lets go once N0 carries
+* eight times the pull-up's current, closer to its operating point than a quarter
+* copy, which shortens the start at slow_cold
+xns sense out vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=1 ad=0.957 as=0.957 pd=7.22 ps=7.22
 
 * Injector, a follower from the sense node into OUT. lvt, so that at ss and -40 C
-* it still lifts OUT to the release point of the sense copy; 1.68/4 charges Cc
-* fast enough for a 20 us return after a dip, while the load clamp below holds
-* the overshoot
+* it still lifts OUT to the release point of the sense copy
 xni vdd sense out vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * LOAD CLAMP
-* Keeps DA, the OTA's load diode, within about 70 mV under OUT. At power-up the
-* tail node charges late, so the load diode is still discharged when the core
-* current crosses its target; the b side then keeps driving OUT up and VREF
-* overshoots to 1.5 to 1.65 V.
-* Comparator: a copy of N0 on OUT against a copy of the load diode on DA with
-* 8 times its W/L, so that CZ rises once OUT - DA exceeds about nVT ln 8.
-* Both copies run at N0's current density, a few nA at the operating point.
-xco cm out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Keeps OUT from running ahead of DA, the OTA's load diode. While the pnp
+* branches come up from zero the OTA drives OUT up at its full tail current, and
+* DA, on 5.5 pF of load gates, lags; VG then undershoots and VREF overshoots
+* (1.5 to 1.65 V after a power-up, up to 1.6 V on the return from a deep dip).
+* The comparator holds a replica of N0 (same L) on OUT against a replica of the
+* load diode (same L, twice N0's W/L) on DA. N0 and the load run at equal
+* current density, so CZ rises once N0's current density is twice the load's,
+* at every corner; copies of one L saw a systematic 3 to 19 mV between OUT and DA.
+xco cm out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcm cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp cz cm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd cz da vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xcd cz da vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=20 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * Moves charge from OUT into DA while CZ is high; off with CZ near VSS
 xcf out cz da vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* COLLAPSE CLAMP
+* When the supply falls too low for the mirror, VG falls while the OTA winds OUT
+* up and keeps N0 on; on the supply's return the core then passes through its
+* high-current state. This diode holds OUT within an lvt threshold of VG, under
+* OUT's operating point once VG has collapsed. Wide, so that it sinks the OTA's
+* output current. At ss and -40 C, where OUT sits highest above VG (0.23 V),
+* it stays about 0.3 V under its threshold.
+xdc out out vg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * SUPPLY-DROP RESET
-* At half the supply VG collapses while the loop winds OUT up, and on return the
-* core passes through its high-current state (VREF near 1.9 V at fast_hot).
-* X holds the supply's level on its capacitor. When VDD falls a PMOS threshold
-* under it, the detector charges Y, and Xdis empties OUT, so the core restarts
-* from the start-up on return. Y is cleared once VG is back, so in normal
-* operation Xdis sits with its gate at VSS.
+* Y high empties OUT and holds the sense node low, so that after a deep dip the
+* core starts from EN's off state. Set by a drop of the supply a PMOS threshold
+* under the level held on X; released once the supply is back above a PMOS and
+* an NMOS threshold.
 xhd x x vdd x sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Standard threshold, so that a step within the supply range (1.98 to 1.62 V)
-* never fires it; an lvt detector fired on that step at fast_hot. Long, so
-* that it drains X slowly
+* never fires it; an lvt detector fired on that step at fast_hot
 xdet y vdd x x sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xyd y vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Sinks several times the OTA's output current at half the supply
+* Bleeds X down toward VDD while Y is high, so that the detector cannot fire
+* again once the release has cleared Y
+xbl x y vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Y's inverter and a weak hold-down: Y is a high-impedance node, and junction
+* leakage into it at 125 C must not set it
+xyi yb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xyn yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xyh y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Release: a PMOS and an NMOS diode, powered only while Y is high, reach about
+* 1 nA at 0.83, 1.16 and 1.42 V at fast_hot, tt and slow_cold
+xrt rt yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp rp rp rt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn rp rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclr y rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdis out y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsy sense y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* EN low: OUT and the sense node at VSS, VG at VDD, VREF at VSS, the pull-up
+* chain open. Every branch of the core then carries leakage only.
+xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xss sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xso out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends samref_startup

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from samref import budget
+from samref import budget, model
 from samref.gmid import GmIdError, GmIdTable
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -169,3 +169,44 @@ def test_garbled_gmid_table_fails(tmp_path):
     path.write_text((CASES / "budget_gmid_table.csv").read_text().replace("1.0e-7", "ten"))
     with pytest.raises(GmIdError):
         GmIdTable.read(path)
+
+
+# AGAINST THE MODEL'S PERTURBATION RUNS
+# The budget's linearised sensitivities at 27 C against those that the model took from the core at tt.
+# Q3 and Rs, the two smallest terms, are the two that differ most, and get 5%.
+
+MODEL_TOLERANCE = {
+    "p1": 0.03, "p2": 0.03, "p3": 0.03, "offset": 0.03, "q1": 0.03, "q2_unit": 0.03,
+    "r1": 0.03, "r2_per_share": 0.03, "q3": 0.05, "rs": 0.05,
+}
+
+
+def budget_sensitivities():
+    config = budget.load_config(budget.CONFIG)
+    point = budget.operating_point(config)
+    return {
+        "p0": budget.mirror_sensitivity(point, "mirror_master"),
+        "p1": budget.mirror_sensitivity(point, "mirror_q1"),
+        "p2": budget.mirror_sensitivity(point, "mirror_q2"),
+        "p3": budget.mirror_sensitivity(point, "mirror_out"),
+        # The budget keeps the pair's gain as a magnitude; its equation gives VBG falling as Vos = VA - VB rises
+        "offset": -point.vos_gain,
+        "q1": budget.pnp_sensitivity(point, config, "q1"),
+        "q2_unit": budget.pnp_sensitivity(point, config, "q2"),
+        "q3": budget.pnp_sensitivity(point, config, "q3"),
+        "r1": budget.resistor_sensitivity(point, config, "r1"),
+        "r2_per_share": budget.resistor_sensitivity(point, config, "r2"),
+        "rs": budget.resistor_sensitivity(point, config, "rs"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(MODEL_TOLERANCE))
+def test_budget_sensitivity_matches_the_model(name):
+    saved = model.load_coefficients()["sensitivity"][name][model.INDEX_27]
+    assert budget_sensitivities()[name] == pytest.approx(saved, rel=MODEL_TOLERANCE[name])
+
+
+def test_p0_moves_vref_in_neither_the_budget_nor_the_model():
+    saved = model.load_coefficients()["sensitivity"]
+    assert budget_sensitivities()["p0"] == 0.0
+    assert abs(saved["p0"][model.INDEX_27]) < 0.01 * abs(saved["p3"][model.INDEX_27])

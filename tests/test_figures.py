@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from samref import figures, loopcut
+from samref import dips, figures, loopcut
 from samref.measure import box_tc_ppm, interpolate, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -155,8 +155,19 @@ def test_supply_figures_take_the_worst_dip_in_either_order(order):
     result = figures.supply_figures(times, vdd, vref)
     assert result["peak_v"] == pytest.approx(1.5, abs=2e-3)
     assert result["return_us"] == pytest.approx(6 * math.log(0.1 / 0.012) + 0.02, abs=0.05)
-    assert result["peak_v"] == max(result["dip1_peak_v"], result["dip2_peak_v"])
-    assert result["return_us"] == max(result["dip1_return_us"], result["dip2_return_us"])
+    assert result["dips"] == 2
+    assert result["peak_dip_v"] == pytest.approx(0.9 if order == 1 else 0.0, abs=1e-6)
+    assert result["return_dip_v"] == pytest.approx(0.0 if order == 1 else 0.9, abs=1e-6)
+
+
+def test_a_shallow_dip_counts_only_above_its_settled_share():
+    # 20 mV under a 1.62 V supply: 98.8% of it
+    times, vdd, vref = dipped_supply([(100e-6, 1.6, 0.15, 2e-6), (180e-6, 0.0, 0.05, 2e-6)], vdd=1.62)
+    assert figures.supply_figures(times, vdd, vref, settled=0.98)["dips"] == 1
+    result = figures.supply_figures(times, vdd, vref, settled=0.995)
+    assert result["dips"] == 2
+    assert result["peak_dip_v"] == pytest.approx(1.6, abs=1e-6)
+    assert result["peak_v"] == pytest.approx(1.35, abs=2e-3)
 
 
 def test_supply_dip_that_never_returns_counts_its_window():
@@ -321,6 +332,24 @@ def test_resistor_leaf_matches_its_generator():
     generated = subprocess.run([sys.executable, str(ROOT / "spice" / "samref_res.py")],
                                capture_output=True, text=True, check=True).stdout
     assert generated == (ROOT / "spice" / "samref_res.spice").read_text()
+
+
+def test_dip_sequence_matches_its_generator():
+    assert (ROOT / "benches" / "supply_dips.spice").read_text() == dips.sequence(dips.levels_v())
+
+
+def test_dip_levels_step_by_100_mv_from_1_9_v_to_0_v():
+    levels = dips.levels_v()
+    assert levels[0] == pytest.approx(1.9) and levels[-1] == 0.0
+    steps = [high - low for high, low in zip(levels, levels[1:])]
+    assert steps == pytest.approx([0.1] * 19)
+
+
+def test_dip_sequence_holds_every_level_for_hold():
+    text = dips.sequence([1.2, 0.0])
+    assert "{min(1.2, vdd)}" in text and "{min(0, vdd)}" in text
+    assert text.count(" {vdd}") == 1 + 2 * 2
+    assert ".csparam stop={100u+2*period}" in text
 
 
 def test_minimum_after_the_step():

@@ -103,12 +103,6 @@ def test_band_rms_of_white_noise():
 
 # BENCH OUTPUT
 
-@pytest.mark.parametrize("name", ["model_wrdata_short_row.txt", "model_wrdata_text.txt", "wrdata_nan.txt", "no_such_file.txt"])
-def test_garbled_or_missing_bench_output_fails(name):
-    with pytest.raises(model.ModelError):
-        model.read_table(CASES / name, 2)
-
-
 def test_bench_output_with_the_wrong_row_count_fails(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text(" 1.8 1.2 1.8 0.7\n 1.8 1.2 1.8 0.7\n")
