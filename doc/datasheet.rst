@@ -172,6 +172,10 @@ VREF at code 0 (V)                                  1.1504            extracted;
 VREF at code 31 (V)                                 1.2466            extracted; corners
 =================================  ===============  =======  =======  =====================
 
+Under mismatch (``make trim-mc``: 300 samples at tt and 40 at slow_cold,
+both at 27 C, doc/trim_mc.rst) every sample meets the three rows: span at
+least 7.850%, largest step at most 0.290%, smallest step at least 0.223%.
+
 .. image:: plot_trim.png
 
 Start-up and supply disturbance
@@ -199,6 +203,7 @@ VREF peak after the ramp (V)                        at most 1.32    1.219    1.2
 VREF peak over the dip sweep (V)                    at most 1.32    1.271    1.364, missed  same
 back within 1% over the dip sweep (us)              at most 20      14.1     19.8           same
 lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.161          same
+reset node after that step (V)                      at most 0.3     1.2e-5   2.6e-5         extracted; corners
 VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1953         same
 ==================================================  ==============  =======  =============  =============================
 

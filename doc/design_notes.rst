@@ -573,8 +573,11 @@ Fix
     so the clamp acts once N0's density is twice the load's, at every
     corner. With it alone the restarts peak at 1.22 to 1.28 V.
   - A wide lvt diode from OUT to VG holds OUT within an lvt threshold of
-    VG, so that OUT cannot wind up once VG has collapsed. At ss and -40 C
-    OUT sits 0.23 V above VG, about 0.3 V under that threshold.
+    VG, so that OUT cannot wind up once VG has collapsed. At ss and -40 C,
+    where OUT sits 0.23 V above VG, it carries 3 pA (vref bench at
+    slow_cold). A standard-threshold diode held OUT near its operating
+    point rather than under it, and dips to 1.3 V still peaked at 1.40 V at
+    fast_hot.
   - The supply-drop reset now holds OUT and the sense node at VSS, and is
     released only once the supply is back above a PMOS and an NMOS
     threshold (about 1 nA through two diodes, powered only while the reset
@@ -582,6 +585,13 @@ Fix
     device pulls the hold capacitor down while the reset is held, so that
     the detector cannot fire again after the release. The start after a
     deep dip is then the start from EN.
+  - The supply_step bench prints the highest level of the reset's node
+    after the step, held under 0.3 V by the project row supply_step_reset.
+    With the hold-down on that node, an lvt detector, the planted fault of
+    note 29, no longer fires on the step (7 mV at fast_hot, in a copy with
+    that patch), so the patch was retired. The planted fault of the reset
+    is now its release device with the gate on VSS, caught by
+    supply_return (60 us at tt).
   - The sense copy of N0 is an eighth of its width (was a quarter), so that
     the injector lets go closer to the operating point, and the kick
     capacitor of note 26 is gone: it lifted the sense node with the
@@ -617,8 +627,15 @@ Fix
   about twice its current at 1.98 V than at 1.62 V, and an eighth-width
   sense copy lets go of OUT near its operating point. A sixth-width copy
   held those peaks to 1.266 V but lengthened the return at slow_cold to
-  22.9 us, and a quarter-width copy to 28.0 us. The row is open in
-  signoff/pending.
+  22.9 us, and a quarter-width copy to 28.0 us. A boost of the OTA's tail
+  while the sense node is high, tried with the sixth-width copy, shortened
+  the start from EN at slow_cold to 14.0 us but raised the dip peaks to
+  1.53 V at ss_cold_high and 1.34 V at tt. A chain whose second device had
+  its gate on VREF, so that it weakens as VREF comes up, held the peak at
+  ss_cold_high to 1.257 V but let go too early at 1.62 V, and the return at
+  slow_cold took 34.8 us. The row is open in signoff/pending. At ss_cold_high the sense node also sits at 0.086 V in
+  normal operation, against about 0.5 V for the injector's threshold, the
+  least margin of the corners and crossings run.
 
 31. The first start from EN overshot to 1.77 V at fast_hot
 ----------------------------------------------------------

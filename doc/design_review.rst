@@ -340,7 +340,10 @@ scripts and the other tests were not read again.
      - A standard-threshold detector (design note 29).
      - Project row supply_step_min (1.159 V at worst over the corners and
        crossings); the planted fault
-       tests/faults/supply_reset_detector_lvt.patch, caught by it.
+       tests/faults/supply_reset_detector_lvt.patch, caught by it then. With
+       the present reset, whose Y node has a hold-down, an lvt detector no
+       longer fires on that step (Y reaches 7 mV at fast_hot), so that patch
+       was retired; the project row supply_step_reset now watches Y itself.
    * - benches/model_core.spice types out the instances of samref again, with
        the model's perturbation points, so a change to the top level could
        leave the model on an old circuit.
@@ -406,9 +409,11 @@ fixes are planned and nothing covers them today.
        50 us, with 10 ns and 1 us edges.
      - supply_peak, supply_return, supply_final over the sweep at every
        corner (1.280 V, 19.8 us, 1.1957 V at worst in ``signoff sim`` of
-       the supply bench at the three corners); supply_step_min and its
-       fault. The crossings run misses the peak at ss_cold_high (1.364 V),
-       listed in signoff/pending.
+       the supply bench at the three corners); supply_step_min and
+       supply_step_reset; the planted fault
+       tests/faults/supply_reset_release_on_vss.patch (the release device's
+       gate on VSS), caught by supply_return. The crossings run misses the
+       peak at ss_cold_high (1.364 V), listed in signoff/pending.
    * - 2. The trimmed spread rests on a comparator that the IP does not
        contain.
      - serious
@@ -453,8 +458,9 @@ fixes are planned and nothing covers them today.
      - minor
      - Mean step 0.2585% at tt, LSB unit 6.215 um (design notes, "The trim
        span was thin under mismatch").
-     - trim_span at every corner; ``make trim-mc`` (doc/trim_mc.rst), 300
-       samples at tt and 40 at slow_cold at 27 C.
+     - trim_span at every corner (7.979% at worst in the corners run);
+       ``make trim-mc`` (doc/trim_mc.rst), 300 samples at tt and 40 at
+       slow_cold at 27 C: no sample under 7.75%, 7.850% at worst.
    * - 9. Little supply rejection at high frequency.
      - note
      - The psrr bench prints the rejection at 100 kHz and 1 MHz, and the
@@ -524,4 +530,6 @@ fixes are planned and nothing covers them today.
        that holds each code 20 us, since at 10 us it read the carry 0.12 mV
        low (design notes, "The carry step was 5% above the others" and "The
        trim bench read unsettled levels").
-     - trim_step_max at every corner; ``make trim-mc`` (doc/trim_mc.rst).
+     - trim_step_max at every corner; ``make trim-mc`` (doc/trim_mc.rst): the
+       carry averages 3.093 against 3.104 mV for the other steps at tt, and
+       no sample steps above 0.2904%.

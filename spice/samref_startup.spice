@@ -46,7 +46,7 @@ xcf out cz da vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd
 * high-current state. This diode holds OUT within an lvt threshold of VG, under
 * OUT's operating point once VG has collapsed. Wide, so that it sinks the OTA's
 * output current. At ss and -40 C, where OUT sits highest above VG (0.23 V),
-* it stays about 0.3 V under its threshold.
+* it carries 3 pA (vref bench at slow_cold).
 xdc out out vg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SUPPLY-DROP RESET

@@ -113,6 +113,7 @@ judged at 27 C at each corner.
 | VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.271 | 1.207 | 1.280 | **1.364, missed** (ss_cold_high) | corners, crossings |
 | return within 1% over the dip sweep (us) | at most 20 (project row) | 14.1 | 19.8 | 9.2 | 18.2 | corners, crossings |
 | lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.182 | 1.196 | 1.163 | 1.161 | corners, crossings |
+| supply-drop reset's node after that step (V) | at most 0.3 (project row) | 1.2e-5 | 1.2e-7 | 2.6e-5 | | supply_step bench at the three corners |
 | supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
 | supply current with EN low (nA) | at most 10 at tt (project row) | 0.72 | 0.82 | 94.3 | 94.2 | corners, crossings |
 | VREF with EN low (mV) | at most 50 (project row) | 0.0003 | 0.0002 | 0.012 | 0.019 | corners, crossings |
@@ -173,7 +174,8 @@ and the start from EN.
 
 `make trim-mc` runs the trim bench with 300 mismatch samples at tt and 40 at
 slow_cold, both at 27 C, and records the span and steps of every sample in
-doc/trim_mc.rst.
+doc/trim_mc.rst: every sample meets the trim rows (span 7.850% and largest
+step 0.290% at worst).
 
 What is not met stands in signoff/pending, which `make check` prints: the
 VREF peak over the dip sweep at the crossings ss_cold_high and
