@@ -51,7 +51,7 @@ benches/samref_loop.spice: samref/loopcut.py spice/samref.spice | venv
 # The drawn blocks, and their PNG views in doc/
 layout: $(LAYOUTS)
 
-$(LAYOUTS): layout/samref_layout.py | venv
+$(LAYOUTS) &: layout/samref_layout.py | venv
 	$(PYTHON) layout/samref_layout.py --out build/layout
 
 views: layout

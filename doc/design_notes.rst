@@ -571,7 +571,8 @@ Fix
   - The load clamp's copies are replicas: N0's L on OUT and the load's L on
     DA, at twice N0's W/L. N0 and the load run at equal current density,
     so the clamp acts once N0's density is twice the load's, at every
-    corner. With it alone the restarts peak at 1.22 to 1.28 V.
+    corner. With it the starts from EN peak at 1.215 to 1.279 V (corners
+    run).
   - A wide lvt diode from OUT to VG holds OUT within an lvt threshold of
     VG, so that OUT cannot wind up once VG has collapsed. At ss and -40 C,
     where OUT sits 0.23 V above VG, it carries 3 pA (vref bench at
@@ -591,7 +592,11 @@ Fix
     note 29, no longer fires on the step (7 mV at fast_hot, in a copy with
     that patch), so the patch was retired. The planted fault of the reset
     is now its release device with the gate on VSS, caught by
-    supply_return (60 us at tt).
+    supply_return (60 us at tt). At slow_cold that fault leaves the core
+    off at the end of the run, and the supply figures, which refused such
+    a run, gave no value, so signoff's fault run could not count it. They
+    now count every window of such a run whole and print its final VREF
+    (60.4 us and 0.047 V at slow_cold with the fault).
   - The sense copy of N0 is an eighth of its width (was a quarter), so that
     the injector lets go closer to the operating point, and the kick
     capacitor of note 26 is gone: it lifted the sense node with the
@@ -612,8 +617,9 @@ Fix
   - A release of the reset by a pull-down gated by VDD drained the hold
     capacitor in dips to 0.6 to 1.4 V, released the reset while the
     supply was still low, and left the overshoot.
-  - The lvt injector at half width, and the kick capacitor with the new
-    clamp, lengthened the return at slow_cold to 20.9 and 27.7 us.
+  - The lvt injector at half width lengthened the start from EN at
+    slow_cold to 20.9 us, and the kick capacitor with the new clamp the
+    return at slow_cold to 27.7 us.
 
   The corners run (all four hold and edge settings) gives peaks of 1.271,
   1.207 and 1.280 V and returns of 14.1, 19.8 and 9.2 us at tt, slow_cold
@@ -633,9 +639,10 @@ Fix
   1.53 V at ss_cold_high and 1.34 V at tt. A chain whose second device had
   its gate on VREF, so that it weakens as VREF comes up, held the peak at
   ss_cold_high to 1.257 V but let go too early at 1.62 V, and the return at
-  slow_cold took 34.8 us. The row is open in signoff/pending. At ss_cold_high the sense node also sits at 0.086 V in
-  normal operation, against about 0.5 V for the injector's threshold, the
-  least margin of the corners and crossings run.
+  slow_cold took 34.8 us. The row is open in signoff/pending. At
+  ss_cold_high the sense node also sits at 0.086 V in normal operation,
+  the least margin of the sense copy over the pull-up in the corners and
+  crossings run.
 
 31. The first start from EN overshot to 1.77 V at fast_hot
 ----------------------------------------------------------

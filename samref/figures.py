@@ -66,7 +66,9 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
     where it is back above it. The peak is the highest VREF from the start of
     the dip to the start of the next one (or the end of the run), and the return
     time runs from the end of the dip until VREF stays within band of its final
-    value. A window that ends outside the band counts whole.
+    value. A window that ends outside the band counts whole, and so does every
+    window of a run whose VREF ends under minimum_v: the core is off at its end,
+    and its final value is no level to return to.
     """
     if len(times) != len(vdd) or len(times) != len(vref):
         raise ValueError("the supply and VREF curves differ in length")
@@ -76,8 +78,7 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
         raise ValueError("the run is shorter than the tail that gives the final values")
     vdd_final = sum(vdd[index] for index in last) / len(last)
     final = sum(vref[index] for index in last) / len(last)
-    if final < minimum_v:
-        raise ValueError(f"VREF ends at {final:.3f} V: the core is not running")
+    running = final >= minimum_v
     level = settled * vdd_final
 
     up = [v >= level for v in vdd]
@@ -100,7 +101,9 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
         back = times[rise]
         window = times[end - 1] - back
         outside = [times[index] for index in range(rise, end) if abs(vref[index] - final) > band * final]
-        if not outside:
+        if not running:
+            settle = window
+        elif not outside:
             settle = 0.0
         elif outside[-1] >= times[end - 1]:
             settle = window

@@ -178,10 +178,17 @@ def test_supply_dip_that_never_returns_counts_its_window():
     assert dips[1]["return_us"] < 0.1
 
 
-def test_supply_dips_refuse_a_core_that_is_off():
-    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6)])
-    with pytest.raises(ValueError):
-        figures.supply_dips(times, vdd, [0.05] * len(times))
+def test_supply_dips_of_a_core_that_is_off_count_every_window():
+    times, vdd, vref = dipped_supply([(100e-6, 0.9, 0.0, 1e-6), (180e-6, 0.0, 0.0, 1e-6)])
+    off = [value if t < 150e-6 else 0.05 for t, value in zip(times, vref)]
+    dips, final = figures.supply_dips(times, vdd, off)
+    assert final == pytest.approx(0.05)
+    back = [100e-6 + 2e-6 + 10e-6, 180e-6 + 2e-6 + 10e-6]
+    windows = [180e-6 - back[0], 260e-6 - back[1]]
+    assert [dip["return_us"] for dip in dips] == pytest.approx([w * 1e6 for w in windows], abs=0.1)
+    result = figures.supply_figures(times, vdd, off)
+    assert result["vref_final_v"] == pytest.approx(0.05)
+    assert result["return_us"] == pytest.approx(max(windows) * 1e6, abs=0.1)
 
 
 def test_supply_dips_refuse_a_supply_without_a_dip():
