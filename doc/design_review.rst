@@ -442,9 +442,10 @@ fixes are planned and nothing covers them today.
    * - 6. PSRR's worst code was not a trim end: code 28 at slow_cold.
      - minor
      - The crossings run sweeps every code; psrr_trim_ends and
-       psrr_trim_ends_hot_low_supply hold codes 0, 28 and 31. A sweep of
-       every code at the three corners put the worst at code 28 at
-       slow_cold again (47.81 dB, against 47.99 dB at code 31).
+       psrr_trim_ends_hot_low_supply hold codes 0, 28 and 31. ``signoff
+       sim`` of the psrr bench at every code at the three corners put the
+       worst at code 28 at slow_cold again (47.81 dB, against 47.99 dB at
+       code 31).
      - psrr_trim_ends, psrr_trim_ends_hot_low_supply; crossings run (47.23
        dB at worst, code 31 at ss_hot_low_passives_low).
    * - 7. Phase margin is thinnest at code 0 on the fast corners (58.0

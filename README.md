@@ -6,8 +6,8 @@ comparators of a SKY130 microcontroller. It runs from 1.62 to 1.98 V over -40 to
 five pins, TRIM[4:0] (10000 is mid code), whose code a trim-search sequencer
 in SystemVerilog finds with a binary search on a comparator. EN, active high,
 powers it down: with EN low it draws under a nanoampere at tt and holds VREF at
-VSS. It is designed at transistor level on
-the sky130A kit in hand-written SPICE. The three matched blocks, the pnp array,
+VSS. It is designed at transistor level on the sky130A kit in hand-written
+SPICE. The three matched blocks, the pnp array,
 the OTA input pair and the PMOS mirror, are drawn by one gdstk script and
 simulated extracted in every whole-circuit bench; the other blocks are
 simulated from the schematic.
@@ -217,21 +217,26 @@ tables in samref/data).
 ## Layout of the repository
 
 - spice/: one leaf block a file, and the two parents.
-- benches/: ngspice decks, one per bench (vref, startup, supply, tc, psrr,
-  loop, trim, latch, op, and pnp, pair and mirror for the drawn blocks);
-  benches/samref_loop.spice is typed out by `python3 -m samref.loopcut`;
+- benches/: ngspice decks, one per bench (vref, startup, supply,
+  supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair and
+  mirror for the drawn blocks); benches/samref_loop.spice is typed out by
+  `python3 -m samref.loopcut`, and benches/supply_dips.spice, the dip
+  sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
   core decks; benches/crossings.toml holds the crossings of the
   specification's ranges.
 - layout/: the layout script, the centroid script and the view script.
 - rtl/: the trim-search sequencer and its synchroniser, with the Icarus
   benches in rtl/tb/; flow/: the stock-flow script and its constraints.
-- samref/: the figures' measurements, the gm/ID table generator, the error
-  budget (doc/budget.rst), the error model (doc/model.rst) and the sequencer
-  bench's part tables, the TC null sweep, the crossings report and the plots.
+- samref/: the figures' measurements, the flow's slack check
+  (samref/slack.py), the trim mismatch report (samref/trimmc.py), the gm/ID
+  table generator, the error budget (doc/budget.rst), the error model
+  (doc/model.rst) and the sequencer bench's part tables, the TC null sweep,
+  the crossings report and the plots.
 - signoff/: samref.toml and one configuration for each drawn block, the
   copies of the locked limits, and pending.
 - tests/: pytest; own inputs in tests/cases, planted faults in tests/faults.
 - doc/: datasheet.rst, design_review.rst (the review table), design_notes.rst
   (design failures, causes and fixes), budget.rst, model.rst, crossings.rst,
+  trim_mc.rst (typed out by `make trim-mc`),
   the plots and the layout views.
