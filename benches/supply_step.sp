@@ -23,7 +23,7 @@ set num_threads=1
 save v(vref) v(vdd) v(xdut.xstart.y)
 tran 20n 200u uic
 wrdata supply_step.txt v(vdd) v(vref)
-* The supply-drop reset's node, which must stay low on a step within the range
+* The supply-drop reset's node on a step within the range; printed, no row judges it
 meas tran reset_max_v max v(xdut.xstart.y) from=100u to=200u
 print reset_max_v
 .endc

@@ -203,7 +203,6 @@ VREF peak after the ramp (V)                        at most 1.32    1.219    1.2
 VREF peak over the dip sweep (V)                    at most 1.32    1.271    1.364, missed  same
 back within 1% over the dip sweep (us)              at most 20      14.1     19.8           same
 lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.161          same
-reset node after that step (V)                      at most 0.3     1.2e-5   2.6e-5         extracted; corners
 VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1953         same
 ==================================================  ==============  =======  =============  =============================
 

@@ -587,10 +587,13 @@ Fix
     the detector cannot fire again after the release. The start after a
     deep dip is then the start from EN.
   - The supply_step bench prints the highest level of the reset's node
-    after the step, held under 0.3 V by the project row supply_step_reset.
-    With the hold-down on that node, an lvt detector, the planted fault of
-    note 29, no longer fires on the step (7 mV at fast_hot, in a copy with
-    that patch), so the patch was retired. The planted fault of the reset
+    after the step. With the hold-down on that node, an lvt detector, the
+    planted fault of note 29, no longer fires on the step (7 mV at
+    fast_hot, in a copy with that patch), so the patch was retired. A row
+    on that node was tried and dropped: with the detector's gate on VSS
+    the node still rose to only 0.16 V at fast_hot, so no slip that was
+    tried made it fail, and supply_step_min already holds the step's
+    effect on VREF. The planted fault of the reset
     is now its release device with the gate on VSS, caught by
     supply_return (60 us at tt). At slow_cold that fault leaves the core
     off at the end of the run, and the supply figures, which refused such
@@ -800,3 +803,31 @@ Fix
   The bench holds each code for 20 us. Its levels agree with a 40 us dwell
   to 0.00005% at slow_cold and fast_hot, and a run takes about 25 s instead
   of 13 s.
+
+38. The supply-drop reset changes no figure of the sweep
+--------------------------------------------------------
+
+What failed
+  A reading of the change asked what each part of the start-up earns.
+  Scratch copies of the start-up on the full sweep at the three corners
+  gave, without the whole supply-drop reset (13 devices and the 22 x 22 um
+  capacitor), peaks of 1.271, 1.207 and 1.283 V and returns of 14.0, 19.1
+  and 9.1 us at tt, slow_cold and fast_hot, against 1.271, 1.207 and
+  1.280 V and 14.1, 19.8 and 9.2 us with it. Without the bleed device
+  alone, the return at slow_cold was 20.0 us.
+
+Cause
+  The replica load clamp and the collapse clamp carry the sweep. The reset
+  fires only in dips under about a PMOS threshold from the held level, and
+  the start from its off state is no better than the warm start that the
+  clamps leave.
+
+Fix
+  None in this change: the reset is kept, since it holds the core off
+  while the supply cannot regulate and gives a defined start once it is
+  back, and its planted fault shows that it fires (supply_return 60 us at
+  tt with its release device off). Whether to keep its area is left to
+  the drawing of samref_startup. The supply bench also gained two rows,
+  supply_sweep_dips and supply_sweep_depth, so that a dip sequence cut
+  short by a change to the deck or its generator fails the run instead of
+  passing on fewer dips.

@@ -343,7 +343,7 @@ scripts and the other tests were not read again.
        tests/faults/supply_reset_detector_lvt.patch, caught by it then. With
        the present reset, whose Y node has a hold-down, an lvt detector no
        longer fires on that step (Y reaches 7 mV at fast_hot), so that patch
-       was retired; the project row supply_step_reset now watches Y itself.
+       was retired.
    * - benches/model_core.spice types out the instances of samref again, with
        the model's perturbation points, so a change to the top level could
        leave the model on an old circuit.
@@ -409,8 +409,9 @@ fixes are planned and nothing covers them today.
        50 us, with 10 ns and 1 us edges.
      - supply_peak, supply_return, supply_final over the sweep at every
        corner (1.280 V, 19.8 us, 1.1957 V at worst in ``signoff sim`` of
-       the supply bench at the three corners); supply_step_min and
-       supply_step_reset; the planted fault
+       the supply bench at the three corners); supply_sweep_dips and
+       supply_sweep_depth, which fail a shortened sequence;
+       supply_step_min; the planted fault
        tests/faults/supply_reset_release_on_vss.patch (the release device's
        gate on VSS), caught by supply_return. The crossings run misses the
        peak at ss_cold_high (1.364 V), listed in signoff/pending.

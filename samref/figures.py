@@ -121,6 +121,7 @@ def supply_figures(times, vdd, vref, settled=0.98):
     highest = max(dips, key=lambda dip: dip["peak_v"])
     slowest = max(dips, key=lambda dip: dip["return_us"])
     figures["dips"] = len(dips)
+    figures["lowest_dip_v"] = min(dip["vdd_min_v"] for dip in dips)
     figures["peak_v"] = highest["peak_v"]
     figures["peak_dip_v"] = highest["vdd_min_v"]
     figures["return_us"] = slowest["return_us"]

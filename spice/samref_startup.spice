@@ -27,7 +27,7 @@ xni vdd sense out vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=4 nf=1 ad=0.4872 as=0
 * LOAD CLAMP
 * Keeps OUT from running ahead of DA, the OTA's load diode. While the pnp
 * branches come up from zero the OTA drives OUT up at its full tail current, and
-* DA, on 5.5 pF of load gates, lags; VG then undershoots and VREF overshoots
+* DA, on about 5.5 pF of load gates, lags; VG then undershoots and VREF overshoots
 * (1.5 to 1.65 V after a power-up, up to 1.6 V on the return from a deep dip).
 * The comparator holds a replica of N0 (same L) on OUT against a replica of the
 * load diode (same L, twice N0's W/L) on DA. N0 and the load run at equal
@@ -68,7 +68,8 @@ xyi yb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=
 xyn yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xyh y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Release: a PMOS and an NMOS diode, powered only while Y is high, reach about
-* 1 nA at 0.83, 1.16 and 1.42 V at fast_hot, tt and slow_cold
+* 1 nA at 0.83, 1.16 and 1.42 V at fast_hot, tt and slow_cold (a DC sweep of
+* the two diodes alone)
 xrt rt yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp rp rp rt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn rp rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -156,6 +156,7 @@ def test_supply_figures_take_the_worst_dip_in_either_order(order):
     assert result["peak_v"] == pytest.approx(1.5, abs=2e-3)
     assert result["return_us"] == pytest.approx(6 * math.log(0.1 / 0.012) + 0.02, abs=0.05)
     assert result["dips"] == 2
+    assert result["lowest_dip_v"] == pytest.approx(0.0, abs=1e-6)
     assert result["peak_dip_v"] == pytest.approx(0.9 if order == 1 else 0.0, abs=1e-6)
     assert result["return_dip_v"] == pytest.approx(0.0 if order == 1 else 0.9, abs=1e-6)
 

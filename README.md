@@ -113,7 +113,6 @@ judged at 27 C at each corner.
 | VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.271 | 1.207 | 1.280 | **1.364, missed** (ss_cold_high) | corners, crossings |
 | return within 1% over the dip sweep (us) | at most 20 (project row) | 14.1 | 19.8 | 9.2 | 18.2 | corners, crossings |
 | lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.182 | 1.196 | 1.163 | 1.161 | corners, crossings |
-| supply-drop reset's node after that step (V) | at most 0.3 (project row) | 1.2e-5 | 1.2e-7 | 2.6e-5 | | supply_step bench at the three corners |
 | supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
 | supply current with EN low (nA) | at most 10 at tt (project row) | 0.72 | 0.82 | 94.3 | 94.2 | corners, crossings |
 | VREF with EN low (mV) | at most 50 (project row) | 0.0003 | 0.0002 | 0.012 | 0.019 | corners, crossings |
@@ -161,7 +160,8 @@ The supply bench dips VDD from the corner's supply to every level from 1.9 V
 down to 0 V in 0.1 V steps (benches/supply_dips.spice, typed out by
 samref/dips.py), each dip 60 us after the last one's return; the rows run it
 with holds of 10 and 50 us and edges of 10 ns and 1 us, and hold the worst
-dip of each run. In a dip the start-up keeps OUT from winding up, and after a
+dip of each run; two project rows fail the run if it saw fewer than 17 dips
+or none down to 0 V. In a dip the start-up keeps OUT from winding up, and after a
 dip too deep for the core it holds the core off until the supply is back, so
 that the core starts as it does from EN (design notes, "VREF peaked at 1.77
 to 1.87 V after dips of middle depth"). The sweep is met at the three
