@@ -11,8 +11,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 BENCHES = vref startup supply supply_step enable tc psrr loop trim latch
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS = samref_pnp samref_ota_pair samref_mirror
+CELLS = samref_pnp samref_ota_pair samref_mirror samref_res samref_ota_load samref_bias samref_trim samref_startup
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
+DRAWERS = layout/samref_layout.py layout/drawing.py layout/res.py layout/ota_load.py layout/bias.py layout/trim.py layout/startup.py
 JOBS ?= 4
 
 # A failed run must not hide behind tee
@@ -51,7 +52,7 @@ benches/samref_loop.spice: samref/loopcut.py spice/samref.spice | venv
 # The drawn blocks, and their PNG views in doc/
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/samref_layout.py | venv
+$(LAYOUTS) &: $(DRAWERS) spice/samref_res.py | venv
 	$(PYTHON) layout/samref_layout.py --out build/layout
 
 views: layout
@@ -130,7 +131,7 @@ mc: netlists layout
 
 # Sizing runs: the R2 sweep for the TC null, the error budget and the gm/ID tables
 tcnull:
-	$(PYTHON) -m samref.tcnull --units 52 --tune-l 9 10 11 12 --shunt-l 620 640 660 --jobs $(JOBS) --work build/tcnull --output build/tcnull/tcnull.csv
+	$(PYTHON) -m samref.tcnull --units 52 --tune-l 10.5 11.5 12 12.5 14 --shunt-l 124 126 128 --jobs $(JOBS) --work build/tcnull --output build/tcnull/tcnull.csv
 
 budget:
 	$(PYTHON) -m samref.budget

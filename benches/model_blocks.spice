@@ -31,5 +31,5 @@ xdut e1 e2 e3 0 samref_pnp
 * Resistors: R2 with every trim segment in (no switches), R1 and Rs.
 * Rd1 is shorted end to end and Rd2 tied to B, so each held pin carries one resistor.
 .subckt model_res_sample vbg e3 b e2 hold
-xdut hold hold b b e2 vbg t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 0 samref_res
+xdut hold hold b b e2 vbg t4 t3 t2 t1 t0 e3 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 0 0 samref_res
 .ends model_res_sample

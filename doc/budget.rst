@@ -106,12 +106,15 @@ The sizes in the netlist
 ``python3 -m samref.budget --check`` (``make budget-check``) evaluates the
 sizes of the budget file, which are those of the netlist: P0 to P3 each four
 parallel units of 9.5/12, so that they share one array, the pair at 126/8 and
-the load at 16.5/20. It gives 1.674% against the 1.70% target, with 4500 um2
-of gate, 21% more than the split above. The difference comes from the equal
+the load at 20/20. It gives 1.651% against the 1.70% target, with 4640 um2
+of gate, more than the split above. The difference comes from the equal
 composites of the mirror, which give P1 more area than it needs, and from the
-load's L, held at 20 um. The 100-sample mismatch run of the vref bench at tt
-(``make mc``, with the pnp array, the pair and the mirror extracted) gives a
-sigma/mean of 0.00533 for these sizes, a 3 sigma of 1.60%.
+load's L, held at 20 um, and its W, raised from 16.5 um so that its drawn
+halves meet their share (design notes, "The load's mismatch was over its
+share of the budget"). The 100-sample mismatch run of the vref bench at tt
+(``make mc``, with the pnp array, the pair and the mirror extracted and the
+load at 16.5/20) gave a sigma/mean of 0.00533, a 3 sigma of 1.60%; it was
+not run again with every leaf drawn.
 
 Not in the budget
 -----------------

@@ -11,9 +11,9 @@ Every figure names its source and its run:
 
 - *model*: the error and noise model, ``python3 -m samref.model`` (the model
   bench of signoff/samref.toml), at tt and 27 C.
-- *extracted*: transistor-level runs with the pnp array, the OTA pair and the
-  mirror extracted from their layouts (capacitance only) and the other blocks
-  from the schematic, with junction areas and estimated wire loads. Runs:
+- *extracted*: transistor-level runs with every leaf extracted from its
+  layout (capacitance only), with junction areas and an estimate of the
+  wiring between the leaves. Runs:
   *corners* (``make corners``, tt, slow_cold and fast_hot), *crossings*
   (``make crossings``, eight crossings of the ranges, doc/crossings.rst) and
   *mismatch* (``make mc``, 100 samples at tt).
@@ -331,21 +331,46 @@ constant error that the trim takes out with a PTAT step, which leaves a slope
 Drawn blocks
 ------------
 
-=================  ==========================  =============  ======================  ==========  ============
-Block              Row                         Limit          tt / slow_cold /        Area (um2)  Source
-                                                              fast_hot
-=================  ==========================  =============  ======================  ==========  ============
-samref_pnp         dvbe_ratio, Q2 against Q1   1.0 to 1.03    1.0123 / 1.0118 /       1053.7      layout
-                                                              1.0139
-samref_ota_pair    gm of the pair (uS)         at least 3.5   4.77 / 5.35 / 4.11      3070.2      layout
-samref_mirror      spread of the outputs (%)   at most 0.3    0 / 0 / 0               3983.4      layout
-=================  ==========================  =============  ======================  ==========  ============
+Every leaf is drawn, and each passes DRC in Magic and KLayout and LVS in
+netgen on its own configuration, with its row simulated on the extracted
+leaf (source: layout). The area is the leaf's bounding box.
 
-Each block passes DRC in Magic and KLayout and LVS in netgen, and its matched
-groups share one centroid in the drawn GDS (offset 0 um, at most 0.01).
+=================  ==========================================  ==============  ======================  ==========
+Block              Row                                         Limit           tt / slow_cold /        Area (um2)
+                                                                               fast_hot
+=================  ==========================================  ==============  ======================  ==========
+samref_pnp         dvbe_ratio, Q2 against Q1                   1.0 to 1.03     1.0123 / 1.0118 /       1053.7
+                                                                               1.0139
+samref_ota_pair    gm of the pair (uS)                         at least 3.5    4.77 / 5.35 / 4.11      3400.6
+samref_mirror      spread of the outputs (%)                   at most 0.3     0 / 0 / 0               3983.4
+samref_ota_load    3 sigma of the load's current error (%)     -1.8 to 1.8     -1.68 to 1.59 (tt,      2431.3
+                                                                               400 samples)
+samref_bias        tail current at the operating point (uA)    0.31 to 0.9     0.523 / 0.324 / 0.858   1764.4
+samref_res         R2 over R1 at code 16                       9.78 to 9.83    9.8046 / 9.8061 /       12466.0
+                                                                               9.8017
+samref_trim        LSB switch against its segment (%)          at most 5       3.58 / 3.53 / 4.05      823.9
+samref_startup     idle current, core nodes held (uA)          at most 0.3     0.150 / 0.081 / 0.246   2075.7
+total                                                                                                  27999.0
+=================  ==========================================  ==============  ======================  ==========
+
+The matched groups of the pnp array, the pair, the mirror, the load and the
+R1/R2 array share one centroid in the drawn GDS (offset 0 um, at most 0.01),
+and their second moments about it differ by no more than each block's row
+allows (31.1, 882, 338, 122.8 and 3.9 um2 as drawn). Cc (11.6 pF, ten MIM
+units) is drawn over Rs in samref_res.
 
 .. image:: layout_samref_pnp.png
 
 .. image:: layout_samref_ota_pair.png
 
 .. image:: layout_samref_mirror.png
+
+.. image:: layout_samref_ota_load.png
+
+.. image:: layout_samref_bias.png
+
+.. image:: layout_samref_res.png
+
+.. image:: layout_samref_trim.png
+
+.. image:: layout_samref_startup.png

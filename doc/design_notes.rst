@@ -5,7 +5,8 @@ Each design failure met on the way: what failed, its cause and its fix.
 Figures name the bench (``signoff sim`` on one bench and corner) or the script
 that gave them. Notes 1 to 12 are from the first whole circuit, on the
 schematic; from note 13 on, the pnp array, the OTA pair and the mirror were
-drawn, and a figure says whether it is extracted.
+drawn, and a figure says whether it is extracted. From note 39 on, every leaf
+is drawn.
 
 1. VREF drooped at 125 C
 ------------------------
@@ -831,3 +832,232 @@ Fix
   supply_sweep_dips and supply_sweep_depth, so that a dip sequence cut
   short by a change to the deck or its generator fails the run instead of
   passing on fewer dips.
+
+39. The drain copies' trim switches read high once drawn
+--------------------------------------------------------
+
+What failed
+  The trim leaf draws the copies' switches as 1 um fingers under the
+  columns of R2's switches. Extracted, the copies' LSB switch read 564, 647
+  and 536 Ohm at tt, slow_cold and fast_hot (trim_switch bench), against
+  503, 545 and 514 Ohm for the single 16 um device of the schematic.
+
+Cause
+  A 1 um finger is narrow enough for the model's narrow-width terms: 16
+  fingers of 1 um carry 13% less than one 16 um device at tt (ngspice, one
+  device each way, 1 mV across).
+
+Fix
+  The schematic writes the copies' switches as the drawn 1 um fingers
+  (``m`` of them, which only the copies' mismatch sees), so that schematic
+  and extraction agree. The copy segments were not lengthened again for the
+  few tens of ohms: the trim rows hold with every leaf extracted (span 7.97
+  to 8.03%, steps 0.256 to 0.262% at the three corners, ``signoff sim`` of
+  the trim bench).
+
+40. The start-up's first LVS found 80 nets against 23
+-----------------------------------------------------
+
+What failed
+  LVS of the first drawing of samref_startup.
+
+Cause
+  The script extended each device's met1 drop away from its channel track
+  instead of towards it, so no via landed on met1.
+
+Fix
+  The sign of the extension, and a check in the script that stops the build
+  where two nets' drops come within 0.14 um in one channel.
+
+41. lvtn.2 between two lvt devices of the start-up
+--------------------------------------------------
+
+What failed
+  KLayout's DRC flagged lvtn.2 (0.38 um) between xdc and xni.
+
+Cause
+  They were neighbours in one row, and each one's lvtn ended 0.2 um past its
+  diffusion, 0.3 um apart.
+
+Fix
+  xco now sits between them.
+
+42. The resistor leaf's first DRC
+---------------------------------
+
+What failed
+  licon.2, ct.1_b, ct.2 and mcon.2 on the tap between the trim row and the
+  tuning piece, and via1 and met2 points that Magic snapped.
+
+Cause
+  That tap was drawn twice at different lengths, so two cut grids
+  overlapped; bridge vias sat at a pad centre on a 2.5 nm point.
+
+Fix
+  The tap is drawn once, and via positions are rounded to the 5 nm grid.
+
+43. Rs folded into pieces read 0.6% high, and the TC null moved
+---------------------------------------------------------------
+
+What failed
+  Each 640 um unit of Rs is drawn as five 128 um pieces, so that Rs folds
+  into a row as tall as the rest of the leaf. Extracted, Rs was 10.265 MOhm
+  at tt against the schematic's 10.204 (res bench). With the schematic
+  written as the pieces and the load at W = 20 (note 44), the TC at mid code
+  rose to 25.4 ppm/C at tt on the schematic (tc bench), from 23.3.
+
+Cause
+  Each piece adds a head of about 0.9 kOhm. We did not separate how much of
+  the TC's rise comes from Rs and how much from the load.
+
+Fix
+  The generator writes Rs as the 80 pieces that are drawn. ``samref.tcnull``
+  then found the null at 12 to 12.5 um of tuning piece (23.5 to 23.6 ppm/C
+  on the schematic at tt); the gap that the leaf leaves for the piece takes
+  11.5 um, which gives 23.9 ppm/C on the schematic and 24.3 extracted at
+  tt. The trim step does not depend on the tuning piece.
+
+44. The load's mismatch was over its share of the budget
+--------------------------------------------------------
+
+What failed
+  The load's current error over 400 fixed-seed mismatch samples at tt was
+  1.665% (3 sigma) on the schematic, above the 1.645% that the budget's
+  minimum-area split allots it; the drawn halves add about 1% more.
+
+Cause
+  At W = 16.5 and L = 20 the load runs at gm/ID 21.2, above the 20 that the
+  split assumes, so the same VT spread moves its current further. The
+  budget check at the drawn sizes (1.674% against its 1.70% target) already
+  counts this.
+
+Fix
+  W = 20 met the split's share (1.52% extracted), but it broke the equal
+  current density of N0 and the load that the start-up's load clamp
+  replicates, and the larger gates on DA slowed every start: the start-up at
+  slow_cold went from 23.6 to 27.3 us on the schematic (startup bench), the
+  supply dips' return at slow_cold to 22.3 us against its 20 us row, and the
+  phase margin at fast_hot fell to 55.7 degrees with every leaf extracted.
+  We went back to W = 16.5, and the load's row now holds what the budget's
+  1.70% target leaves for the load after every other term at the drawn
+  sizes: 2.22 mV a device at VBG, a current error of 1.80% for the two at
+  3 sigma. The drawn load gives 1.68% (load bench, 400 samples) and the
+  phase margin at fast_hot is 57.3 degrees (loop bench, extracted).
+
+45. Quarter units of the load failed its mismatch row
+-----------------------------------------------------
+
+What failed
+  At W = 20, ABBA over BAAB with four quarters of W = 5 a device cancels
+  every second moment, but the load's mismatch row read 1.681% against the
+  1.64% it then held.
+
+Cause
+  The kit's nfet_01v8 scales its VT mismatch up at narrow widths, about
+  2.5% more spread at W = 5 than at W = 10.
+
+Fix
+  Halves, XABX over XBAX (now of W = 8.25). The cross moment of this
+  arrangement (122.8 um2) is the smallest that two units a device allow at
+  this pitch, and the load_second_moment row holds it.
+
+46. A met4 sheet over the MIM array added half a picofarad to OUT
+-----------------------------------------------------------------
+
+What failed
+  A full met4 sheet joining the MIM top plates extracted 562 fF from OUT to
+  VSS.
+
+Cause
+  Magic counts met4 over the met3 bottom plate as wiring, also where the
+  top plate lies between them.
+
+Fix
+  One narrow met4 strip a column of MIM units, and one bar across a row:
+  116 fF in the load's first drawing, 55 fF over Rs. The half-width of a
+  25.235 um unit was also off the 5 nm grid (KLayout's OFFGRID); strip
+  centres are snapped to it.
+
+47. Cc over Rs: a met3 riser too close to the bottom plate
+-----------------------------------------------------------
+
+What failed
+  With Cc moved over Rs (note 49), the tb0 riser in met3 lay 0.56 um from
+  the MIM's bottom plate.
+
+Cause
+  Met3 that is not part of a MIM's bottom plate must keep 1.2 um from it
+  (capm.2b).
+
+Fix
+  The tb0, ta0 and vbg risers moved right by 0.7, 0.5 and 0.1 um.
+
+48. The longer tuning piece broke LVS and rpm.2
+-----------------------------------------------
+
+What failed
+  At 11.5 um, the tuning piece's labelled E3 stub touched the lowest head
+  of Rd1 (LVS: port e3 with two more resistor ends), and its RPM lay 0.38 um
+  from Rd1's (rpm.2, 0.84 um).
+
+Cause
+  The piece sits in the gap between Rd2 and Rd1, which is 0.8 um longer
+  than the piece and its heads.
+
+Fix
+  E3 is labelled on the head's own met1 pad, and the piece shares Rd1's RPM
+  and NPC.
+
+49. The drawn core came to 32,000 um2
+-------------------------------------
+
+What failed
+  The first drawing of every leaf summed to 31,956 um2 (signoff's area
+  figures), over the aim of 30,000 um2. The load leaf was 6,389 um2, set by
+  its 77 um square MIM array over devices of about a third of that area.
+
+Cause
+  Cc (11.6 pF) is the largest single item after Rs, and the load leaf had
+  little under it.
+
+Fix
+  Cc moved into the resistor leaf, as ten units of 23.9 um over Rs, within
+  that leaf's outline (12,466 um2 before and after). The load leaf shrank to
+  2,763 um2, and to 2,431 um2 with its halves back at W = 8.25 (note 44),
+  and the core to 27,999 um2. Not tried: the segment copies at
+  the narrowest width, another split of P3's current between R2 and Rs, and
+  a tighter start-up (its drawer estimates 5 to 10% there).
+
+50. The return from a deep dip at slow_cold missed its 20 us once the start-up was drawn
+---------------------------------------------------------------------------------------
+
+What failed
+  With every leaf extracted, VREF came back within 1% up to 22.3 us after
+  the supply's return from the deepest dips at slow_cold with the load at
+  W = 20, and up to 23.1 us with it back at 16.5 (supply bench), against
+  the row's 20 us; the schematic had given 19.8 us. With every leaf but the
+  start-up extracted, a single dip to 0 V held 50 us (1 us edges) came back
+  in 19.8 us; with the start-up extracted too, in 23.2 us.
+
+Cause
+  The drawn start-up's devices have larger junctions than the schematic gave
+  them (one 0.5 um contact strip against 0.29 um, and diffusion bends in the
+  pull-up chain), and its nets their wiring. In the dip to 0 V the reset
+  released 0.8 us later, the load diode DA reached 0.5 V 1.6 us later, and
+  the rest of the start, in which N0 pulls VG down against some 15 pF of
+  mirror gates, took 2 us longer. The load at W = 20 (note 44) had added
+  another 3.7 us at slow_cold.
+
+Fix
+  The schematic now carries the drawn junctions, and the clamp's transfer
+  device xcf has L = 1 (from 4), so that DA follows OUT sooner: 20.3 us on
+  the single dip, 21.0 to 21.7 us over the sweep at slow_cold. Tried and not
+  kept, on the single dip: xcf at L = 0.5 or W = 1 (20.05 and 20.2 us), the
+  reset's clear device at L = 1 (no change), release diodes of twice the
+  width (20.3 us, the reset released later), an injector of twice the width
+  (22.0 us), a VG pull-down gated by the sense node (the core latched at
+  1.58 V), and contact strips of 0.29 um in the start-up's drawer (its
+  channel drops then broke met1.2 and via.2; not finished). The row stays in
+  signoff/pending with its best figure. What would meet it is a faster pull
+  of VG during the start, released by a condition that the high-current
+  state cannot hold; that is a change to the start-up's design.

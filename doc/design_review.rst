@@ -383,9 +383,10 @@ Review of the drawn core, the model and the sequencer
 Cases found by dips of every depth, every trim code at seven corners and
 crossings, longer mismatch runs, trims of mismatch samples on transistors,
 deliberate layout slips, mutants of the sequencer and a read of the model's
-inputs. Rows 2, 3, 4, 10, 11, 14, 15, 16 and 18 belong to the drawing of the
-remaining leaves and to the trim comparator, which are not built yet; their
-fixes are planned and nothing covers them today.
+inputs. Rows 3, 4 and 10 were answered by the drawing of the remaining
+leaves. Rows 2, 11, 14, 15, 16 and 18 belong to the trim comparator and the
+sequencer's rework, which are not built yet; their fixes are planned and
+nothing covers them today.
 
 .. list-table::
    :header-rows: 1
@@ -424,13 +425,33 @@ fixes are planned and nothing covers them today.
    * - 3. LVS does not compare resistor bodies, so a unit moved from R1 to
        R2 could pass it once samref_res is drawn.
      - serious, for drawing samref_res
-     - Not built yet: a row that counts units and body area per chain from
-       the drawn GDS, planted with that slip.
-     - Nothing yet (samref_res is simulated from the schematic).
+     - samref_res is drawn with R1's six units spread point-symmetrically
+       among R2's in one array. The planted slip turned out to fail LVS as
+       well, which compares merged series lengths within 1% (R1 90 against
+       108 um); R2 drawn 6.2 um longer (0.66%) passes LVS. Two project rows
+       see both: R2 over R1 at mid code on the extracted leaf (window 9.78 to
+       9.83; the slip gives 11.94, the longer R2 about 9.87), and a count of
+       the units and body area of R1 and R2 traced from their ports in the
+       drawn GDS against the schematic (layout/centroids.py). The whole
+       circuit simulates the extracted leaf (design notes, "The drawn core
+       came to 32,000 um2", for the leaf's other parts).
+     - res_r2_over_r1 at three corners, res_chains, LVS; the planted fault
+       tests/faults/res_unit_moved_r1_to_r2.patch, caught by res_r2_over_r1
+       (signoff run of samref_res).
    * - 4. The centroid rows see first moments only.
      - minor
-     - Not built yet: a second-moment figure per matched group.
-     - Nothing yet.
+     - layout/centroids.py also prints the largest difference between the
+       groups' second moments about their common centroid (the x, y and
+       cross terms, which a quadratic gradient weighs); tests give it known
+       answers, among them the clustered mirror rows of the finding (8
+       pitches squared against 2 for the drawn order). Each drawn block with
+       a matched group holds it in a row at the value its drawing meets: pnp
+       31.2, pair 890, mirror 340, load 123 and resistor array 4 um2 (31.1,
+       882, 338, 122.8 and 3.9 as drawn). The pair's ABBA and the load's two
+       halves a device cannot do better at their unit counts (design notes,
+       "Quarter units of the load failed its mismatch row").
+     - pnp_second_moment, pair_second_moment, mirror_second_moment,
+       load_second_moment, res_second_moment; tests/test_centroids.py.
    * - 5. The pair's buses were uneven: da to inb 1.33 fF against db to ina
        0.43 fF.
      - minor
@@ -471,8 +492,14 @@ fixes are planned and nothing covers them today.
      - psrr bench.
    * - 10. The compensation MIM is 76 by 76 um, over the kit cell's 30 um.
      - minor, for drawing the load
-     - Not built yet: an array of equal units.
-     - Nothing yet (samref_ota_load is simulated from the schematic).
+     - Cc is ten equal units of 23.935 um (the model grows each side by
+       0.15 um, so their sum matches the 76.15 um square within 0.03%), drawn
+       over Rs in samref_res to save about 3,600 um2 of the load leaf (design notes, "The
+       drawn core came to 32,000 um2"). Extracted, OUT sees 11.657 pF at
+       tt against 11.602 pF on the schematic, the difference being its 55 fF
+       of wiring.
+     - LVS of samref_res (ten MIM units); the loop and PSRR rows with every
+       leaf extracted.
    * - 11. The sequencer bench cannot see the majority vote; its reference
        restates the RTL's rule.
      - serious

@@ -11,8 +11,8 @@ blocks, and the sensitivities from perturbation runs of the core, both at the
 corner of the run and at 27 C.
 
 The model bench runs all of this once per corner as one command,
-``python3 -m samref.model``, on the decks that the sign-off provides (the pnp
-array, the pair and the mirror extracted). It takes about 70 s of CPU time.
+``python3 -m samref.model``, on the decks that the sign-off provides (every
+leaf extracted). It takes about 70 s of CPU time.
 
 Equations
 ---------

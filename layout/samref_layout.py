@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the matched SAMREF blocks (pnp array, OTA input pair, PMOS mirror) as GDS with gdstk."""
+"""Draws the SAMREF leaf blocks as GDS with gdstk, one library a block."""
 
 import argparse
 import os
@@ -8,49 +8,15 @@ import sys
 
 import gdstk
 
-# SKY130 LAYERS
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "li1_label": (67, 5),
-    "li1_pin": (67, 16),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "met1_pin": (68, 16),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "met2_label": (69, 5),
-    "met2_pin": (69, 16),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "met3_label": (70, 5),
-    "met3_pin": (70, 16),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "lvtn": (125, 44),
-}
+import bias
+import ota_load
+import res
+import startup
+import trim
+from drawing import box, cuts, label
 
 KIT_GDS = "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    """Rectangle on a named layer; corners in um, in any order."""
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=number, datatype=datatype))
-
-
-def label(cell, metal, text, x, y):
-    """Port label on a metal's label layer, at a point inside that metal."""
-    number, datatype = LAYERS[metal + "_label"]
-    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
 
 
 # PNP ARRAY
@@ -166,18 +132,6 @@ PAIR_BUS_TOP = -2.0
 PAIR_BUS_PITCH = 0.8
 
 
-def pair_cuts(cell, layer, x0, y0, x1, y1, size, pitch):
-    """Centred array of square cuts filling a rectangle."""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-    left = round((x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2) / 0.005) * 0.005
-    bottom = round((y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2) / 0.005) * 0.005
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            box(cell, layer, x, y, x + size, y + size)
-
-
 def pair_drop(cell, x, y_top, bus_y, bus):
     """Met1 line from a device down across the whole channel, with a via on its own bus."""
     box(cell, "met1", x - 0.145, bus_y[-1] - 0.2, x + 0.145, y_top)
@@ -202,13 +156,13 @@ def pair_half(cell, x0, gate, drain, bus_y):
     # the diffusion lies 32 um from it and breaks LU.3 (15 um).
     box(cell, "tap", x0 - 0.81, tap_y0, right + 0.81, tap_y1)
     box(cell, "li1", x0 - 0.77, tap_y0 + 0.04, right + 0.77, tap_y1 - 0.04)
-    pair_cuts(cell, "licon", x0 - 0.69, tap_y0 + 0.12, right + 0.69, tap_y1 - 0.12, 0.17, 0.34)
-    pair_cuts(cell, "mcon", x0 - 0.69, tap_y0 + 0.12, right + 0.69, tap_y1 - 0.12, 0.17, 0.36)
+    cuts(cell, "licon", x0 - 0.69, tap_y0 + 0.12, right + 0.69, tap_y1 - 0.12, 0.17, 0.34)
+    cuts(cell, "mcon", x0 - 0.69, tap_y0 + 0.12, right + 0.69, tap_y1 - 0.12, 0.17, 0.36)
     for side in (x0 - 0.81, right + 0.4):
         box(cell, "nsdm", side - 0.2, -0.2, side + 0.61, w + 0.2)
         box(cell, "tap", side, 0, side + 0.41, tap_y0)
         box(cell, "li1", side + 0.04, 0.04, side + 0.37, tap_y1 - 0.04)
-        pair_cuts(cell, "licon", side + 0.12, 0.12, side + 0.29, tap_y0 - 0.12, 0.17, 0.34)
+        cuts(cell, "licon", side + 0.12, 0.12, side + 0.29, tap_y0 - 0.12, 0.17, 0.34)
 
         # Every half takes the tail down to the channel's tail lines at both sides, so
         # that the outer halves see no more of the tail than the inner ones.
@@ -221,17 +175,17 @@ def pair_half(cell, x0, gate, drain, bus_y):
     box(cell, "npc", x0 + 0.2, -0.72, right - 0.2, -0.35)
     for gx in (x0 + PAIR_STRIP, x0 + 2 * PAIR_STRIP + PAIR_LENGTH):
         box(cell, "poly", gx, -0.75, gx + PAIR_LENGTH, w + 0.15)
-        pair_cuts(cell, "licon", gx + 0.4, -0.62, gx + PAIR_LENGTH - 0.4, -0.45, 0.17, 0.34)
+        cuts(cell, "licon", gx + 0.4, -0.62, gx + PAIR_LENGTH - 0.4, -0.45, 0.17, 0.34)
         box(cell, "li1", gx + 0.32, -0.70, gx + PAIR_LENGTH - 0.32, -0.37)
-        pair_cuts(cell, "mcon", gx + 0.4, -0.62, gx + PAIR_LENGTH - 0.4, -0.45, 0.17, 0.36)
+        cuts(cell, "mcon", gx + 0.4, -0.62, gx + PAIR_LENGTH - 0.4, -0.45, 0.17, 0.36)
         box(cell, "met1", gx + 0.34, -0.68, gx + PAIR_LENGTH - 0.34, -0.39)
         pair_drop(cell, gx + PAIR_LENGTH / 2, -0.39, bus_y, gate)
 
     # sources up to the tap, drain down to the channel
     for index in range(3):
         middle = x0 + index * (PAIR_STRIP + PAIR_LENGTH) + PAIR_STRIP / 2
-        pair_cuts(cell, "licon", middle - 0.085, 0.06, middle + 0.085, w - 0.06, 0.17, 0.34)
-        pair_cuts(cell, "mcon", middle - 0.085, 0.06, middle + 0.085, w - 0.06, 0.17, 0.36)
+        cuts(cell, "licon", middle - 0.085, 0.06, middle + 0.085, w - 0.06, 0.17, 0.34)
+        cuts(cell, "mcon", middle - 0.085, 0.06, middle + 0.085, w - 0.06, 0.17, 0.36)
         if index == 1:
             box(cell, "li1", middle - 0.165, -0.02, middle + 0.165, w + 0.02)
             pair_drop(cell, middle, w, bus_y, drain)
@@ -372,13 +326,22 @@ def draw_mirror(library, pdk_root):
     return top
 
 
-DRAWERS = {"samref_pnp": draw_pnp, "samref_ota_pair": draw_pair, "samref_mirror": draw_mirror}
+DRAWERS = {
+    "samref_pnp": draw_pnp,
+    "samref_ota_pair": draw_pair,
+    "samref_mirror": draw_mirror,
+    "samref_res": res.draw,
+    "samref_ota_load": ota_load.draw,
+    "samref_bias": bias.draw,
+    "samref_trim": trim.draw,
+    "samref_startup": startup.draw,
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", action="append", choices=sorted(DRAWERS),
-                        help="block to draw (default: all three)")
+                        help="block to draw (default: every block)")
     parser.add_argument("--out", default="build/layout")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = parser.parse_args(argv)

@@ -7,10 +7,10 @@ five pins, TRIM[4:0] (10000 is mid code), whose code a trim-search sequencer
 in SystemVerilog finds with a binary search on a comparator. EN, active high,
 powers it down: with EN low it draws under a nanoampere at tt and holds VREF at
 VSS. It is designed at transistor level on the sky130A kit in hand-written
-SPICE. The three matched blocks, the pnp array,
-the OTA input pair and the PMOS mirror, are drawn by one gdstk script and
-simulated extracted in every whole-circuit bench; the other blocks are
-simulated from the schematic.
+SPICE. Every leaf block is drawn by the project's own gdstk scripts, and
+every whole-circuit bench simulates the leaves extracted from their layouts;
+only the wiring between the leaves is an estimate. The drawn core takes
+27,999 um2.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ simulated from the schematic.
                            Q2 (x8)     Q3
 
   OTA (samref_ota): lvt pair on A and B, each in its own n-well on the tail;
-  NMOS mirror load. OUT drives N0 and Nb; Cc from OUT to VSS.
+  NMOS mirror load. OUT drives N0 and Nb; Cc from OUT to VSS, drawn over Rs.
   Start-up (samref_startup): sources current into OUT until an NMOS copy of
   N0 conducts; a load clamp holds N0 to twice the load's current density, a
   collapse clamp holds OUT within a threshold of VG, a supply-drop reset holds
@@ -42,35 +42,62 @@ of P3 at every code and the supply rejection holds over the trim range. P0 to
 P3 are each four parallel pfet_01v8 units of 9.5/12 um, placed as one
 common-centroid array with a dummy at each end of its two rows.
 
-| block | file | what it holds | drawn |
-|---|---|---|---|
-| samref_pnp | spice/samref_pnp.spice | Q1, eight Q2 units, Q3, dummies; pnp_05v5_W3p40L3p40 | yes |
-| samref_mirror | spice/samref_mirror.spice | P0 to P3, four 9.5/12 units each, four dummies | yes |
-| samref_ota_pair | spice/samref_ota_pair.spice | lvt input pair, two halves a device | yes |
-| samref_ota_load | spice/samref_ota_load.spice | NMOS mirror load, N0, Cc | |
-| samref_bias | spice/samref_bias.spice | Nb, Rb, Pb, P4 | |
-| samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2 with their segment copies, Rs (typed out by spice/samref_res.py) | |
-| samref_trim | spice/samref_trim.spice | five trim switches; three instances (R2, Rd1, Rd2) | |
-| samref_startup | spice/samref_startup.spice | start-up, clamps, supply-drop reset, power-down | |
-| samref_wires | spice/samref_wires.spice | estimated wire loads of the blocks not drawn | |
-| samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only | |
+| block | file | what it holds |
+|---|---|---|
+| samref_pnp | spice/samref_pnp.spice | Q1, eight Q2 units, Q3, dummies; pnp_05v5_W3p40L3p40 |
+| samref_mirror | spice/samref_mirror.spice | P0 to P3, four 9.5/12 units each, four dummies |
+| samref_ota_pair | spice/samref_ota_pair.spice | lvt input pair, two halves a device |
+| samref_ota_load | spice/samref_ota_load.spice | NMOS mirror load, two halves a device, N0 |
+| samref_bias | spice/samref_bias.spice | Nb, Rb, Pb, P4 |
+| samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2 with their segment copies, Rs, and Cc over Rs (typed out by spice/samref_res.py) |
+| samref_trim | spice/samref_trim.spice | the fifteen trim switches: five for R2 and five for each drain copy |
+| samref_startup | spice/samref_startup.spice | start-up, clamps, supply-drop reset, power-down |
+| samref_wires | spice/samref_wires.spice | estimated wire loads between the leaves |
+| samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only |
 
 ## Layout
 
-`make layout` runs layout/samref_layout.py, which draws the three blocks into
-build/layout/ with gdstk: the pnp grid at a pitch of 6.44 um with shared
-collector rings, Q1 in the centre, the eight Q2 units around it and Q3 and the
-dummies in the ring, from the kit's fixed pnp cell; the pair as two halves a
-device, placed common-centroid, each half in an n-well tied to the tail, with
-tail lines between its channel buses so that A and B see the same coupling; and
-the mirror as two rows of ten identical units (ABCDDCBA and DCBAABCD with a
-dummy at each end), common-centroid. `make views` writes the PNG views below from the GDS (layout/views.py).
-layout/centroids.py reads a drawn GDS and the netlist under test and prints
-the largest offset between the centroids of the matched groups.
+`make layout` runs layout/samref_layout.py, which draws every leaf into
+build/layout/ with gdstk (layout/drawing.py holds the layers and primitives,
+and one script a leaf the rest):
 
-| samref_pnp | samref_ota_pair | samref_mirror |
-|---|---|---|
-| ![pnp](doc/layout_samref_pnp.png) | ![pair](doc/layout_samref_ota_pair.png) | ![mirror](doc/layout_samref_mirror.png) |
+- samref_pnp: the kit's fixed pnp cell on a 6.44 um grid with shared
+  collector rings, Q1 in the centre, the eight Q2 units round it, Q3 and the
+  dummies in the outer ring.
+- samref_ota_pair: two halves a device, ABBA, each in an n-well tied to the
+  tail, with tail lines between the channel buses so that A and B see the
+  same coupling.
+- samref_mirror: two rows of ten 9.5/12 units, ABCDDCBA and DCBAABCD with a
+  dummy at each end.
+- samref_ota_load: each load device as two halves, XABX over XBAX round a bus
+  channel, and N0 as three stacked fingers.
+- samref_bias: Pb and P4 interdigitated (XABBAX over XBAABX) in one n-well,
+  Nb, and Rb as four folded units.
+- samref_res: R1's six units spread point-symmetrically among R2's 52 in two
+  rows between dummies; the trim segments and their two copies in rows of
+  their own next to VBG; Rs as 80 pieces of 128 um at the minimum pitch;
+  and Cc as ten MIM units of 23.9 um over Rs.
+- samref_trim: three diffusion rows under 31 shared poly columns, so that
+  each trim line drives the same column in R2's string and in both copies,
+  and switch k is exactly 2^(4-k) fingers.
+- samref_startup: six rows of devices round three routing channels, with
+  the reset's 22 um MIM over the lower rows.
+
+Every leaf carries its own p-taps (VSS) and n-well ties, and labels its ports
+on metal. `make views` writes the PNG views below from the GDS
+(layout/views.py). layout/centroids.py reads a drawn GDS and prints, for each
+block with matched groups, the largest distance between the groups'
+centroids and the largest difference between their second moments about the
+common centroid; for samref_res it traces R1 and R2 from their ports and
+counts their units and body area against the schematic.
+
+| samref_pnp | samref_ota_pair | samref_mirror | samref_ota_load |
+|---|---|---|---|
+| ![pnp](doc/layout_samref_pnp.png) | ![pair](doc/layout_samref_ota_pair.png) | ![mirror](doc/layout_samref_mirror.png) | ![load](doc/layout_samref_ota_load.png) |
+
+| samref_bias | samref_trim | samref_startup | samref_res |
+|---|---|---|---|
+| ![bias](doc/layout_samref_bias.png) | ![trim](doc/layout_samref_trim.png) | ![startup](doc/layout_samref_startup.png) | ![res](doc/layout_samref_res.png) |
 
 ## Results
 
@@ -78,11 +105,12 @@ The datasheet, doc/datasheet.rst, gives every figure with its source and run,
 the pins, the sequencer's ports and timing, and the main curves. The table
 below follows it.
 
-Every whole-circuit figure below comes from transistor-level runs with the pnp
-array, the OTA pair and the mirror extracted from their layouts (capacitance
-only) and the other blocks from the schematic, with junction areas and
-estimated wire loads. Runs: *corners* is `make corners` (each bench at tt,
-slow_cold and fast_hot, no mismatch); *crossings* is `make crossings` (each
+Every whole-circuit figure below comes from transistor-level runs with every
+leaf extracted from its layout (capacitance only), junction areas, and an
+estimate of the wiring between the leaves. Runs: *corners* is the benches at
+tt, slow_cold and fast_hot as `signoff run signoff/samref.toml` runs them
+(`make check`; no mismatch, and a bench prints more than its rows, which
+`make corners` gives too); *crossings* is `make crossings` (each
 bench once at eight crossings of the specification's ranges, PSRR at every
 code and the loop at codes 0, 16 and 31; doc/crossings.rst); *mismatch* is
 the vref bench at tt with 100 samples (`make mc`; the figure below is that
@@ -96,64 +124,76 @@ judged at 27 C at each corner.
 
 | figure | limit | tt | slow_cold | fast_hot | worst crossing | run |
 |---|---|---|---|---|---|---|
-| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2001 | 1.1957 | 1.1963 | 1.1953 | corners, crossings |
-| untrimmed 3 sigma of VREF (%) | at most 2 | 1.60 | | | | mismatch (sigma/mean 0.00533 of 100 samples) |
+| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
+| untrimmed 3 sigma of VREF (%) | at most 2 | 1.62 | | | | mismatch (sigma/mean 0.00539 of 100 samples) |
 | untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.674 | | | | budget (error budget of the netlist sizes) |
-| box TC at mid code (ppm/C) | at most 80 | 23.3 | 23.9 | 22.5 | 24.8 | corners, crossings |
-| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 53.3 | 47.9 | 51.0 | 47.2 (code 31) | corners, crossings (every code) |
-| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 53.3 | 47.8 (code 28) | 51.0 | 47.2 | corners, crossings |
-| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 48.6 | 50.7 | 47.2 | corners, crossings |
-| supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 17.1; 19.0 | 16.9; 18.5 | 18.3; 19.4 | | corners (psrr bench) |
-| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.6 | 71.2 | 57.5 | 57.6 | corners, crossings |
-| loop crossover (kHz) | | 74 | 47 | 108 | | corners |
-| DC loop gain (dB) | | 49.6 | 48.2 | 40.1 | | corners |
-| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.1 | 24.3 | 7.4 | 25.4 | corners, crossings |
-| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.219 | 1.205 | 1.289 | 1.265 | corners, crossings |
-| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1964 | 1.1953 | corners, crossings |
-| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.271 | 1.207 | 1.280 | **1.364, missed** (ss_cold_high) | corners, crossings |
-| return within 1% over the dip sweep (us) | at most 20 (project row) | 14.1 | 19.8 | 9.2 | 18.2 | corners, crossings |
-| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.182 | 1.196 | 1.163 | 1.161 | corners, crossings |
-| supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
-| supply current with EN low (nA) | at most 10 at tt (project row) | 0.72 | 0.82 | 94.3 | 94.2 | corners, crossings |
-| VREF with EN low (mV) | at most 50 (project row) | 0.0003 | 0.0002 | 0.012 | 0.019 | corners, crossings |
-| VREF within 1% after EN rises (us) | at most 50 (project row) | 13.8 | 18.2 | 8.4 | 17.2 | corners, crossings |
-| VREF peak after EN rises (V) | at most 1.32 (project row) | 1.215 | 1.198 | 1.279 | 1.268 | corners, crossings |
-| start-up current left on (uA) | at most 0.3 | 0.150 | 0.081 | 0.246 | 0.228 | corners, crossings |
-| trim span at 27 C (%) | at least 7.75 | 8.015 | 7.979 | 8.043 | 7.901 | corners, crossings |
-| largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.262 | 0.264 | corners, crossings |
-| smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.257 | 0.259 | 0.254 | corners, crossings |
-| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2001 | 1.1957 | 1.1963 | 1.1953 | corners, crossings |
-| untrimmed 3 sigma of VREF (%) | at most 2 | 1.550 | 1.558 | 1.540 | | model (0.97 of the mismatch run) |
-| 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.230 | 0.231 | 0.233 | | model |
-| box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **53.5, missed** | 54.4 | 54.6 | | model |
-| VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.0; 423 | 83.7; 420 | 93.9; 416 | | model (.noise of the whole circuit) |
+| box TC at mid code (ppm/C) | at most 80 | 23.1 | 22.9 | 23.8 | @TC@ | corners, crossings |
+| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.4 | 47.3 | 50.7 | @PSRR@ | corners, crossings (every code) |
+| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | @PSRR@ | corners, crossings |
+| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.8 | 50.4 | @PSRR@ | corners, crossings |
+| supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 15.4; 20.2 | 15.3; 19.6 | 16.6; 20.6 | | corners (psrr bench) |
+| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.5 | 71.2 | 57.3 | @PM@ | corners, crossings |
+| loop crossover (kHz) | | 73 | 46 | 107 | | corners |
+| DC loop gain (dB) | | 49.7 | 48.2 | 40.0 | | corners |
+| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.7 | 29.1 | 7.5 | @START@ | corners, crossings |
+| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | @SPEAK@ | corners, crossings |
+| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
+| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.268 | 1.249 | 1.308 | @DPEAK@ | corners, crossings |
+| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | @DRET@ | corners, crossings |
+| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | @STEP@ | corners, crossings |
+| supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | @IDD@ | corners, crossings |
+| supply current with EN low (nA) | at most 10 at tt (project row) | 1.28 | 1.05 | 93.8 | @OFF@ | corners, crossings |
+| VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | @OFFV@ | corners, crossings |
+| VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | @EN@ | corners, crossings |
+| VREF peak after EN rises (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | @ENPK@ | corners, crossings |
+| start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | @SUI@ | corners, crossings |
+| trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | @SPAN@ | corners, crossings |
+| largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | @SMAX@ | corners, crossings |
+| smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.256 | 0.259 | @SMIN@ | corners, crossings |
+| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
+| untrimmed 3 sigma of VREF (%) | at most 2 | 1.588 | 1.595 | 1.578 | | model (0.98 of the mismatch run) |
+| 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.231 | 0.230 | 0.232 | | model |
+| box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **55.6, missed** | 55.5 | 55.1 | | model |
+| VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 423 | 83.8; 419 | 94.1; 417 | | model (.noise of the whole circuit) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 50 parts from the model, 4 and 1 MHz) |
 | sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.98, 0.210, 198.35, 0.107; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; one 250 ns clock) |
 | sequencer clocks from reset release to done; cell area (um2) | | 10631; 2347 | | | | logic (seq_bench, slowest of 50 parts; seq_flow) |
 
-The drawn blocks, each from `signoff run` on its own configuration (DRC in
-Magic and KLayout, LVS in netgen, the row simulated on the extracted block,
-without mismatch):
+The drawn leaves, each from `signoff run` on its own configuration (DRC in
+Magic and KLayout, LVS in netgen, the rows simulated on the extracted leaf,
+without mismatch unless a row says otherwise). The area is signoff's figure,
+the leaf's bounding box. The centroid offset (at most 0.01 um) and the second
+moment (the largest difference between the groups' mean squared distances
+from their common centroid, at most the bound given) are read from the drawn
+GDS.
 
-| block | row | limit | tt | slow_cold | fast_hot | centroid offset (um, at most 0.01) | area (um2) |
-|---|---|---|---|---|---|---|---|
-| samref_pnp | dvbe_ratio, Q2 against Q1 | 1.0 to 1.03 | 1.0123 | 1.0118 | 1.0139 | 0 | 1053.7 |
-| samref_ota_pair | gm of the pair (uS) | at least 3.5 | 4.77 | 5.35 | 4.11 | 0 | 3400.6 |
-| samref_mirror | spread of the outputs (%) | at most 0.3 | 0 | 0 | 7e-10 | 0 | 3983.4 |
+| leaf | row | limit | tt | slow_cold | fast_hot | centroid offset (um) | second moment (um2, bound) | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| samref_pnp | dvbe_ratio, Q2 against Q1 | 1.0 to 1.03 | 1.0123 | 1.0118 | 1.0139 | 0 | 31.1 (31.2) | 1,053.7 |
+| samref_ota_pair | gm of the pair (uS) | at least 3.5 | 4.77 | 5.35 | 4.11 | 0 | 882 (890) | 3,400.6 |
+| samref_mirror | spread of the outputs (%) | at most 0.3 | 0 | 0 | 7e-10 | 0 | 338 (340) | 3,983.4 |
+| samref_ota_load | 3 sigma of the load's current error, 400 samples (%) | -1.8 to 1.8 | -1.68 to 1.59 | | | 0 | 122.8 (123) | 2,431.3 |
+| samref_bias | tail current at the operating point (uA) | 0.31 to 0.9 | 0.523 | 0.324 | 0.858 | | | 1,764.4 |
+| samref_res | R2 over R1 at code 16 | 9.78 to 9.83 | 9.8046 | 9.8061 | 9.8017 | 0 | 3.9 (4) | 12,466.0 |
+| samref_trim | LSB switch against its segment (%) | at most 5 | 3.58 | 3.53 | 4.05 | | | 823.9 |
+| samref_startup | idle current, core nodes held (uA) | at most 0.3 | 0.150 | 0.081 | 0.246 | | | 2,075.7 |
+| total | | aim at most 30,000 | | | | | | 27,999.0 |
 
-The extraction holds capacitance only, and the mirror's outputs are identical
-units, so its spread row can see no error of the drawing: it is 0 by
-construction. The centroid rows hold the placement, and the mismatch run and
-the model hold the random spread.
+The mirror's outputs are identical units and the extraction holds
+capacitance only, so its spread row can see no error of the drawing: it is 0
+by construction. The centroid rows hold the placement, and the mismatch run
+and the model hold the random spread. samref_res also holds a count of R1's
+and R2's units and body area traced in the drawn GDS against the schematic
+(0 chains differ), and its planted slip, a unit of R1 wired into R2, is
+caught by the ratio row (11.94). The leaves are not yet placed and wired in
+one top cell; samref_wires holds an estimate of that wiring.
 
-The TC null: `make tcnull` (samref/tcnull.py) sweeps R2 and the shunt units at
-tt on the schematic. Near the null the TC is flat, 22.4 to 22.5 ppm/C from
-11 to 12 um of tuning piece; we keep 52 units of R2 plus 11 um with shunt
-units of 640 um, the point nearest 1.200 V: 1.2001 V and 22.5 ppm/C. The MSB
-trim units were later made 0.02 um shorter, and the tuning piece gives that
-length back (9.32 um), so R2 at mid code is unchanged. With the present
-start-up the corners run gives 23.3 ppm/C at tt; the sweep was not run
-again. The op bench (`benches/op.sp`, run by `make`) prints the operating
+The TC null: `make tcnull` (samref/tcnull.py) sweeps R2's tuning piece and
+the shunt pieces at tt on the schematic. With the leaves as drawn (Rs in
+128 um pieces, the load at W = 20) the null lies at 12 to 12.5 um of tuning
+piece (23.5 to 23.6 ppm/C); the leaf's gap for the piece takes 11.5 um,
+which gives 1.2006 V and 23.9 ppm/C on the schematic (design notes, "Rs
+folded into pieces read 0.6% high, and the TC null moved"). The op bench (`benches/op.sp`, run by `make`) prints the operating
 point and the block figures that the size comments in spice/ quote.
 
 The supply bench dips VDD from the corner's supply to every level from 1.9 V
@@ -164,9 +204,9 @@ dip of each run; two project rows fail the run if it saw fewer than 17 dips
 or none down to 0 V. In a dip the start-up keeps OUT from winding up, and after a
 dip too deep for the core it holds the core off until the supply is back, so
 that the core starts as it does from EN (design notes, "VREF peaked at 1.77
-to 1.87 V after dips of middle depth"). The sweep is met at the three
-corners. The crossings run misses the peak at two crossings of 1.98 V and
--40 C, which stands in signoff/pending. The supply_step bench steps the
+to 1.87 V after dips of middle depth"). The peak is met at the three
+corners, and the return at tt and fast_hot; at slow_cold the return misses
+by 1.7 us, which stands in signoff/pending with the crossings' misses. The supply_step bench steps the
 supply to 1.62 V, the bottom of its range, and holds that the reset does not
 fire there. The enable bench takes EN low for 100 us and back high (10 ns
 edges through 1 kOhm), and gives the power-down current, VREF with EN low,
@@ -174,13 +214,15 @@ and the start from EN.
 
 `make trim-mc` runs the trim bench with 300 mismatch samples at tt and 40 at
 slow_cold, both at 27 C, and records the span and steps of every sample in
-doc/trim_mc.rst: every sample meets the trim rows (span 7.850% and largest
-step 0.290% at worst).
+doc/trim_mc.rst: every sample met the trim rows (span 7.850% and largest
+step 0.290% at worst). That run predates the drawing of the leaves and was
+not repeated.
 
 What is not met stands in signoff/pending, which `make check` prints: the
-VREF peak over the dip sweep at the crossings ss_cold_high and
-ff_cold_high_passives_high (outside CI), and the stretch row trimmed_tc,
-which gates nothing.
+return from the deepest supply dips at slow_cold (21.7 us against 20 us,
+since the start-up was drawn; design notes, "The return from a deep dip at
+slow_cold missed its 20 us once the start-up was drawn"), so samref ends
+SIGNOFF OPEN; @XPENDING@ and the stretch row trimmed_tc, which gates nothing.
 
 ## Commands
 
@@ -192,7 +234,7 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
-`make check`, which draws the layouts before it runs the four
+`make check`, which draws the layouts before it runs the nine
 configurations. Other targets: `make layout`, `make views`, `make corners`,
 `make crossings` (doc/crossings.rst), `make mc`, `make model`, `make seqparts`
 (the sequencer bench's parts, from the model's coefficients at tt),
@@ -218,14 +260,16 @@ tables in samref/data).
 
 - spice/: one leaf block a file, and the two parents.
 - benches/: ngspice decks, one per bench (vref, startup, supply,
-  supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair and
-  mirror for the drawn blocks); benches/samref_loop.spice is typed out by
+  supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair,
+  mirror, load, bias, res, trim_switch and startup_idle for the drawn
+  leaves); benches/samref_loop.spice is typed out by
   `python3 -m samref.loopcut`, and benches/supply_dips.spice, the dip
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
   core decks; benches/crossings.toml holds the crossings of the
   specification's ranges.
-- layout/: the layout script, the centroid script and the view script.
+- layout/: the layout scripts (samref_layout.py and one a leaf), the
+  centroid script and the view script.
 - rtl/: the trim-search sequencer and its synchroniser, with the Icarus
   benches in rtl/tb/; flow/: the stock-flow script and its constraints.
 - samref/: the figures' measurements, the flow's slack check
