@@ -68,66 +68,66 @@ Typical is tt. Worst is the worst of the corners and the crossings.
      - Source and run
    * - VREF at mid code, untrimmed (V)
      - 1.176 to 1.224
-     - 1.2001
-     - 1.1953
+     - 1.2012
+     - 1.1964
      - extracted; corners, crossings
    * - Untrimmed 3 sigma of VREF at 27 C (%)
      - at most 2
-     - 1.60
+     - 1.62
      -
-     - extracted with mismatch; mismatch run (sigma/mean 0.00533)
+     - extracted with mismatch; mismatch run (sigma/mean 0.00539)
    * - Untrimmed 3 sigma of VREF at 27 C (%)
      - at most 2
-     - 1.550
+     - 1.588
      -
      - model
    * - 3 sigma of VREF at 27 C after trim (%)
      - at most 0.25
-     - 0.230
+     - 0.231
      -
      - model
    * - 3 sigma of VREF at 27 C after trim (%), model at slow_cold and
        fast_hot
      - at most 0.25
      -
-     - 0.233
+     - 0.232
      - model
    * - Box TC after trim, 99.87% of parts (ppm/C)
      - 35 (stretch)
-     - 53.5, missed
-     - 54.6
+     - 55.6, missed
+     - 55.6
      - model
    * - Box TC after trim, median part (ppm/C)
      -
-     - 28.1
+     - 28.6
      -
      - model
    * - Box TC at mid code, -40 to 125 C (ppm/C)
      - at most 80
-     - 23.3
+     - 23.1
      - 24.8
      - extracted; corners, crossings
    * - PSRR at 1 kHz, 2 pF, codes 0, 16, 28 and 31; every code in the
        crossings (dB)
      - at least 45
-     - 53.3
-     - 47.2
+     - 52.2
+     - 46.6
      - extracted; corners, crossings
    * - Supply rejection at 100 kHz and 1 MHz, 2 pF, codes 0, 16, 28 and 31
        (dB)
      -
-     - 17.1; 19.0
-     - 15.9; 17.8
+     - 15.4; 20.2
+     - 14.5; 18.8
      - extracted; corners (psrr bench), worst at 1.62 V and 125 C
    * - Loop phase margin, 2 pF, codes 0, 16 and 31 (degrees)
      - at least 55
-     - 64.6
-     - 57.5
+     - 64.5
+     - 57.3
      - extracted; corners, crossings
    * - Loop crossover (kHz)
      -
-     - 74
-     - 47 to 108
+     - 73
+     - 46 to 107
      - extracted; corners, crossings
    * - Supply current (uA)
      - at most 30 at tt
@@ -137,12 +137,12 @@ Typical is tt. Worst is the worst of the corners and the crossings.
    * - Start-up current left on (uA)
      - at most 0.3
      - 0.150
-     - 0.246
+     - 0.247
      - extracted; corners, crossings
    * - VREF noise, 0.1 to 10 Hz (uVrms)
      -
-     - 89.0
-     - 93.9
+     - 89.7
+     - 94.1
      - .noise of the whole circuit in the model bench, 2 pF load
    * - VREF noise, 10 Hz to 100 kHz (uVrms)
      -
@@ -164,17 +164,18 @@ bench.
 =================================  ===============  =======  =======  =====================
 Parameter                          Limit            Typical  Worst    Source and run
 =================================  ===============  =======  =======  =====================
-span, code 0 to 31 (%)             at least 7.75    8.015    7.901    extracted; corners,
+span, code 0 to 31 (%)             at least 7.75    8.009    7.894    extracted; corners,
                                                                       crossings
 largest step (%)                   at most 0.3      0.262    0.264    same
 smallest step (%)                  at least 0.2     0.258    0.254    same
-VREF at code 0 (V)                                  1.1504            extracted; corners
-VREF at code 31 (V)                                 1.2466            extracted; corners
+VREF at code 0 (V)                                  1.1515            extracted; corners
+VREF at code 31 (V)                                 1.2478            extracted; corners
 =================================  ===============  =======  =======  =====================
 
 Under mismatch (``make trim-mc``: 300 samples at tt and 40 at slow_cold,
-both at 27 C, doc/trim_mc.rst) every sample meets the three rows: span at
+both at 27 C, doc/trim_mc.rst) every sample met the three rows: span at
 least 7.850%, largest step at most 0.290%, smallest step at least 0.223%.
+That run was made before the leaves were drawn and was not repeated.
 
 .. image:: plot_trim.png
 
@@ -198,20 +199,23 @@ down to 0 V in 0.1 V steps, holds each dip 10 or 50 us with edges of 10 ns or
 ==================================================  ==============  =======  =============  =============================
 Parameter                                           Limit           Typical  Worst          Source and run
 ==================================================  ==============  =======  =============  =============================
-settled within 1% after a 10 us ramp (us)           at most 50      15.1     25.4           extracted; corners, crossings
-VREF peak after the ramp (V)                        at most 1.32    1.219    1.289          same
-VREF peak over the dip sweep (V)                    at most 1.32    1.271    1.364, missed  same
-back within 1% over the dip sweep (us)              at most 20      14.1     19.8           same
-lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.182    1.161          same
-VREF after a start from the high-current state (V)  1.176 to 1.224  1.2001   1.1953         same
+settled within 1% after a 10 us ramp (us)           at most 50      15.7     29.1           extracted; corners, crossings
+VREF peak after the ramp (V)                        at most 1.32    1.232    1.287          same
+VREF peak over the dip sweep (V)                    at most 1.32    1.268    1.362, missed  same
+back within 1% over the dip sweep (us)              at most 20      15.4     21.7, missed   same
+lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.183    1.161          same
+VREF after a start from the high-current state (V)  1.176 to 1.224  1.2012   1.1964         same
 ==================================================  ==============  =======  =============  =============================
 
-The sweep is met at tt, slow_cold and fast_hot (1.280 V and 19.8 us at
-worst). At two crossings of 1.98 V and -40 C the peak exceeds 1.32 V after
-dips to 1.3 V: 1.364 V at ss_cold_high and 1.329 V at
-ff_cold_high_passives_high. This is open in signoff/pending, with the
-attempts in the design notes ("VREF peaked at 1.77 to 1.87 V after dips of
-middle depth"). The return at slow_cold keeps 0.2 us of margin.
+The peak over the sweep is met at tt, slow_cold and fast_hot (1.308 V at
+worst). At two crossings of 1.98 V and -40 C it exceeds 1.32 V after dips to
+1.3 V: 1.362 V at ss_cold_high and 1.338 V at ff_cold_high_passives_high
+(design notes, "VREF peaked at 1.77 to 1.87 V after dips of middle depth").
+The return misses at slow_cold (21.7 us) and at ss_cold_low_passives_low
+(20.7 us): the drawn start-up restarts about 3 us slower after the deepest
+dips than its schematic did (design notes, "The return from a deep dip at
+slow_cold missed its 20 us once the start-up was drawn"). All three are open
+in signoff/pending.
 
 Power-down
 ----------
@@ -225,13 +229,13 @@ enable bench drives EN through 1 kOhm with 10 ns edges, low from 100 to
 ==============================================  ==============  =======  =======  =============================
 Parameter                                       Limit           Typical  Worst    Source and run
 ==============================================  ==============  =======  =======  =============================
-supply current with EN low (nA)                 at most 10, tt  0.72     94.3     extracted; corners, crossings
-VREF with EN low (mV)                           at most 50      0.0003   0.019    same
-VREF within 1% after EN rises (us)              at most 50      13.8     18.2     same
-VREF peak after EN rises (V)                    at most 1.32    1.215    1.279    same
+supply current with EN low (nA)                 at most 10, tt  1.28     93.8     extracted; corners, crossings
+VREF with EN low (mV)                           at most 50      0.001    0.010    same
+VREF within 1% after EN rises (us)              at most 50      14.9     17.5     same
+VREF peak after EN rises (V)                    at most 1.32    1.219    1.275    same
 ==============================================  ==============  =======  =======  =============================
 
-The power-down current is leakage: 0.82 nA at slow_cold and 94 nA at
+The power-down current is leakage: 1.05 nA at slow_cold and 94 nA at
 fast_hot (125 C).
 
 .. image:: plot_startup.png
@@ -309,20 +313,20 @@ runs of the blocks, carries them to VREF with sensitivities from perturbation
 runs of the whole circuit, and trims each part with the sequencer's search
 (doc/model.rst). The comparator's threshold error is a stated input of
 0.2 mV rms, and VREF's noise within the 977 Hz decision bandwidth,
-137 uVrms at tt, is drawn on each decision.
+138 uVrms at tt, is drawn on each decision.
 
 ===========================================  =====  =========  ========  =====
 Figure (model, 27 C)                         tt     slow_cold  fast_hot  Limit
 ===========================================  =====  =========  ========  =====
-untrimmed 3 sigma (%)                        1.550  1.558      1.540     2
-trimmed 3 sigma, RMS error from 1.200 V (%)  0.229  0.230      0.231     0.25
-box TC after trim, 99.87% of parts (ppm/C)   53.6   54.0       53.7      35
+untrimmed 3 sigma (%)                        1.588  1.595      1.578     2
+trimmed 3 sigma, RMS error from 1.200 V (%)  0.231  0.230      0.232     0.25
+box TC after trim, 99.87% of parts (ppm/C)   55.6   55.5       55.1      35
 ===========================================  =====  =========  ========  =====
 
-At tt the quantisation alone gives 0.222%, the spread of the steps brings it to
-0.222%, the decision noise to 0.224% and the comparator's error to 0.229%. The
-model's untrimmed spread is 0.97 of the transistors' (1.60% in the mismatch
-run). The TC after trim misses the stretch limit: the OTA offset is a
+At tt the model gives 0.231% with the comparator's error; the breakdown of
+that figure by error (doc/model.rst) was made before the leaves were drawn.
+The model's untrimmed spread is 0.98 of the transistors' (1.62% in the
+mismatch run). The TC after trim misses the stretch limit: the OTA offset is a
 constant error that the trim takes out with a PTAT step, which leaves a slope
 (design notes, "The trimmed TC misses its stretch row").
 

@@ -72,8 +72,9 @@ res        every segment in, ends at the core's          R1                     
 =========  ============================================  ======================  ============
 
 The step of each trim segment comes from operating points of the core at all
-32 codes, at 27 C and with no mismatch. At tt the step per LSB is 0.2540% for bit
-0 and 0.2551% for bit 4, so the largest step, from code 15 to 16, is 0.2665%.
+32 codes, at 27 C and with no mismatch. At tt the step per LSB is 0.2585% for bit
+0 and 0.2589% for bit 4, and the largest step is 0.2621% (model bench, every leaf
+extracted).
 
 P0 enters all three mirror outputs, so the covariance of the outputs is P0's
 variance, and each output's own sigma is what remains. The pnp figure pools
@@ -118,8 +119,8 @@ settling time constant after a code change.
 Results
 -------
 
-From the model bench at each corner (``signoff sim signoff/samref.toml
-model``), 10,000 parts, comparator offset 0.2 mV rms (a figure that a
+From the model bench at each corner (``signoff run signoff/samref.toml``,
+every leaf extracted), 10,000 parts, comparator offset 0.2 mV rms (a figure that a
 production tester can hold). The two runs of each corner, at its own
 temperature and at 27 C, give the same figures, since the model simulates at
 27 C and sweeps the temperature itself.
@@ -127,23 +128,23 @@ temperature and at 27 C, give the same figures, since the model simulates at
 ==============================  ========  =========  ========
 Figure                          tt        slow_cold  fast_hot
 ==============================  ========  =========  ========
-untrimmed 3 sigma (%)           1.550     1.558      1.540
-trimmed 3 sigma (%)             0.229     0.230      0.231
-trimmed TC, 99.87% (ppm/C)      53.6      54.0       53.7
-trimmed TC, median (ppm/C)      27.6      27.7       27.4
-mean step (%)                   0.2545    0.2533     0.2555
-largest step (%)                0.2665    0.2661     0.2676
-decision noise (uVrms)          136.5     130.6      142.1
-noise 0.1-10 Hz (uVrms)         89.0      83.7       93.9
-noise 10 Hz-100 kHz (uVrms)     420.1     417.3      413.5
-output time constant (us)       0.82      0.95       0.70
+untrimmed 3 sigma (%)           1.588     1.595      1.578
+trimmed 3 sigma (%)             0.231     0.230      0.232
+trimmed TC, 99.87% (ppm/C)      55.6      55.5       55.1
+trimmed TC, median (ppm/C)      28.6      28.8       28.3
+mean step (%)                   0.2586    0.2574     0.2597
+largest step (%)                0.2621    0.2613     0.2629
+decision noise (uVrms)          137.6     130.8      142.4
+noise 0.1-10 Hz (uVrms)         89.7      83.8       94.1
+noise 10 Hz-100 kHz (uVrms)     423.4     418.8      416.6
+output time constant (us)       0.84      0.97       0.71
 ==============================  ========  =========  ========
 
-The transistors' 100-sample mismatch run at tt gives 1.60% untrimmed, so the
-model's 1.550% is 0.97 of it.
+The transistors' 100-sample mismatch run at tt gives 1.62% untrimmed, so the
+model's 1.588% is 0.98 of it.
 
-The trimmed figure at tt breaks down as follows (the same parts, one error
-added at a time):
+The trimmed figure at tt broke down as follows before the leaves were drawn
+(the same parts, one error added at a time; not run again since):
 
 ==============================  ===========
 Errors included                 3 sigma (%)

@@ -61,8 +61,8 @@ def document(corners, results, rows, command):
     out = ["Crossings run", "=============", "",
            "Typed out by ``python3 -m samref.crossings`` from the logs of",
            f"``{command}``. Each bench ran once at each crossing below, without",
-           "mismatch, with the pnp array, the OTA pair and the mirror extracted from",
-           "their layouts and the other blocks from the schematic. The rows are those",
+           "mismatch, with every leaf extracted from its layout and an estimate of",
+           "the wiring between the leaves. The rows are those",
            "of signoff/samref.toml, judged at the crossings. Rows that the configuration",
            "holds at tt alone (vref_typical, supply_current, off_current) are judged",
            "here at every crossing too, so a miss of theirs is a figure, not a missed row.", ""]

@@ -124,33 +124,33 @@ judged at 27 C at each corner.
 
 | figure | limit | tt | slow_cold | fast_hot | worst crossing | run |
 |---|---|---|---|---|---|---|
-| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
+| VREF at mid code (V) | 1.194 to 1.206 at tt; 1.176 to 1.224 | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.62 | | | | mismatch (sigma/mean 0.00539 of 100 samples) |
 | untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.674 | | | | budget (error budget of the netlist sizes) |
-| box TC at mid code (ppm/C) | at most 80 | 23.1 | 22.9 | 23.8 | @TC@ | corners, crossings |
-| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.4 | 47.3 | 50.7 | @PSRR@ | corners, crossings (every code) |
-| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | @PSRR@ | corners, crossings |
-| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.8 | 50.4 | @PSRR@ | corners, crossings |
+| box TC at mid code (ppm/C) | at most 80 | 23.1 | 22.9 | 23.8 | 24.8 | corners, crossings |
+| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.4 | 47.3 | 50.7 | 46.6 (code 31) | corners, crossings (every code) |
+| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | 46.6 (code 31) | corners, crossings |
+| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.8 | 50.4 | 46.6 (code 31) | corners, crossings |
 | supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 15.4; 20.2 | 15.3; 19.6 | 16.6; 20.6 | | corners (psrr bench) |
-| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.5 | 71.2 | 57.3 | @PM@ | corners, crossings |
+| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.5 | 71.2 | 57.3 | 57.4 | corners, crossings |
 | loop crossover (kHz) | | 73 | 46 | 107 | | corners |
 | DC loop gain (dB) | | 49.7 | 48.2 | 40.0 | | corners |
-| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.7 | 29.1 | 7.5 | @START@ | corners, crossings |
-| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | @SPEAK@ | corners, crossings |
-| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
-| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.268 | 1.249 | 1.308 | @DPEAK@ | corners, crossings |
-| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | @DRET@ | corners, crossings |
-| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | @STEP@ | corners, crossings |
-| supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | @IDD@ | corners, crossings |
-| supply current with EN low (nA) | at most 10 at tt (project row) | 1.28 | 1.05 | 93.8 | @OFF@ | corners, crossings |
-| VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | @OFFV@ | corners, crossings |
-| VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | @EN@ | corners, crossings |
-| VREF peak after EN rises (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | @ENPK@ | corners, crossings |
-| start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | @SUI@ | corners, crossings |
-| trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | @SPAN@ | corners, crossings |
-| largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | @SMAX@ | corners, crossings |
-| smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.256 | 0.259 | @SMIN@ | corners, crossings |
-| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | @VREF@ | corners, crossings |
+| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.7 | 29.1 | 7.5 | 26.4 | corners, crossings |
+| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | 1.270 | corners, crossings |
+| VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
+| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.268 | 1.249 | 1.308 | **1.362, missed** (ss_cold_high) | corners, crossings |
+| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | **20.7, missed** (ss_cold_low_passives_low) | corners, crossings |
+| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | 1.161 | corners, crossings |
+| supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
+| supply current with EN low (nA) | at most 10 at tt (project row) | 1.28 | 1.05 | 93.8 | 93.5 | corners, crossings |
+| VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | 0.010 | corners, crossings |
+| VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | 17.5 | corners, crossings |
+| VREF peak after EN rises (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | 1.262 | corners, crossings |
+| start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | 0.228 | corners, crossings |
+| trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | 7.894 | corners, crossings |
+| largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | 0.264 | corners, crossings |
+| smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.256 | 0.259 | 0.254 | corners, crossings |
+| VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.588 | 1.595 | 1.578 | | model (0.98 of the mismatch run) |
 | 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.231 | 0.230 | 0.232 | | model |
 | box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **55.6, missed** | 55.5 | 55.1 | | model |
@@ -185,8 +185,12 @@ by construction. The centroid rows hold the placement, and the mismatch run
 and the model hold the random spread. samref_res also holds a count of R1's
 and R2's units and body area traced in the drawn GDS against the schematic
 (0 chains differ), and its planted slip, a unit of R1 wired into R2, is
-caught by the ratio row (11.94). The leaves are not yet placed and wired in
-one top cell; samref_wires holds an estimate of that wiring.
+caught by the ratio row (11.94). samref_startup also holds that its
+supply-drop reset clears once the supply is back from a dip to 0 V (the reset
+node at most 7.7 uV 20 us after the return), and its two planted slips, the
+sense copy's gate and the reset's release gate on VSS, are caught by its
+rows. The leaves are not yet placed and wired in one top cell; samref_wires
+holds an estimate of that wiring.
 
 The TC null: `make tcnull` (samref/tcnull.py) sweeps R2's tuning piece and
 the shunt pieces at tt on the schematic. With the leaves as drawn (Rs in
@@ -222,7 +226,7 @@ What is not met stands in signoff/pending, which `make check` prints: the
 return from the deepest supply dips at slow_cold (21.7 us against 20 us,
 since the start-up was drawn; design notes, "The return from a deep dip at
 slow_cold missed its 20 us once the start-up was drawn"), so samref ends
-SIGNOFF OPEN; @XPENDING@ and the stretch row trimmed_tc, which gates nothing.
+SIGNOFF OPEN; the VREF peak over the dip sweep at the crossings ss_cold_high and ff_cold_high_passives_high and the return at ss_cold_low_passives_low (outside CI); and the stretch row trimmed_tc, which gates nothing.
 
 ## Commands
 
@@ -261,8 +265,8 @@ tables in samref/data).
 - spice/: one leaf block a file, and the two parents.
 - benches/: ngspice decks, one per bench (vref, startup, supply,
   supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair,
-  mirror, load, bias, res, trim_switch and startup_idle for the drawn
-  leaves); benches/samref_loop.spice is typed out by
+  mirror, load, bias, res, trim_switch, startup_idle and startup_reset for
+  the drawn leaves); benches/samref_loop.spice is typed out by
   `python3 -m samref.loopcut`, and benches/supply_dips.spice, the dip
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
