@@ -913,9 +913,11 @@ Cause
 Fix
   The generator writes Rs as the 80 pieces that are drawn. ``samref.tcnull``
   then found the null at 12 to 12.5 um of tuning piece (23.5 to 23.6 ppm/C
-  on the schematic at tt); the gap that the leaf leaves for the piece takes
-  11.5 um, which gives 23.9 ppm/C on the schematic and 24.3 extracted at
-  tt. The trim step does not depend on the tuning piece.
+  on the schematic at tt, with the load still at W = 20); the gap that the
+  leaf leaves for the piece takes 11.5 um, which gave 23.9 ppm/C on the
+  schematic. With the load back at W = 16.5 the sweep was not run again;
+  the corners give 23.1, 22.9 and 23.8 ppm/C with every leaf extracted
+  (signoff run). The trim step does not depend on the tuning piece.
 
 44. The load's mismatch was over its share of the budget
 --------------------------------------------------------
@@ -1057,7 +1059,11 @@ Fix
   width (20.3 us, the reset released later), an injector of twice the width
   (22.0 us), a VG pull-down gated by the sense node (the core latched at
   1.58 V), and contact strips of 0.29 um in the start-up's drawer (its
-  channel drops then broke met1.2 and via.2; not finished). The row stays in
+  channel drops then broke met1.2 and via.2; not finished). A narrower sense
+  copy raises OUT further before the injector lets go: at 2.2 to 2.75 um
+  VREF overshoots by more than 1% and the single dip returns in 20.4 to
+  20.9 us, at 3.0 um in 18.45 us, but over the whole sweep at slow_cold 3.0 um
+  gives 19.95 to 20.86 us, the worst dip moving to 1.2 V. The row stays in
   signoff/pending with its best figure. What would meet it is a faster pull
   of VG during the start, released by a condition that the high-current
   state cannot hold; that is a change to the start-up's design.

@@ -410,12 +410,16 @@ nothing covers them today.
        50 us, with 10 ns and 1 us edges.
      - supply_peak, supply_return, supply_final over the sweep at every
        corner (1.280 V, 19.8 us, 1.1957 V at worst in ``signoff sim`` of
-       the supply bench at the three corners); supply_sweep_dips and
-       supply_sweep_depth, which fail a shortened sequence;
-       supply_step_min; the planted fault
+       the supply bench at the three corners, before the start-up was
+       drawn); supply_sweep_dips and supply_sweep_depth, which fail a
+       shortened sequence; supply_step_min; the planted fault
        tests/faults/supply_reset_release_on_vss.patch (the release device's
-       gate on VSS), caught by supply_return. The crossings run misses the
-       peak at ss_cold_high (1.364 V), listed in signoff/pending.
+       gate on VSS), caught by supply_return and, since the start-up is
+       drawn, by the start-up leaf's startup_reset_cleared. With every leaf
+       extracted the return at slow_cold is 21.7 us, and the crossings miss
+       the peak at ss_cold_high (1.362 V) and the return at
+       ss_cold_low_passives_low (20.7 us); all are listed in
+       signoff/pending.
    * - 2. The trimmed spread rests on a comparator that the IP does not
        contain.
      - serious

@@ -193,12 +193,14 @@ rows. The leaves are not yet placed and wired in one top cell; samref_wires
 holds an estimate of that wiring.
 
 The TC null: `make tcnull` (samref/tcnull.py) sweeps R2's tuning piece and
-the shunt pieces at tt on the schematic. With the leaves as drawn (Rs in
-128 um pieces, the load at W = 20) the null lies at 12 to 12.5 um of tuning
-piece (23.5 to 23.6 ppm/C); the leaf's gap for the piece takes 11.5 um,
-which gives 1.2006 V and 23.9 ppm/C on the schematic (design notes, "Rs
-folded into pieces read 0.6% high, and the TC null moved"). The op bench (`benches/op.sp`, run by `make`) prints the operating
-point and the block figures that the size comments in spice/ quote.
+the shunt pieces at tt on the schematic. With Rs in 128 um pieces and the
+load at W = 20, as it briefly was, the null lay at 12 to 12.5 um of tuning
+piece (23.5 to 23.6 ppm/C); the leaf's gap for the piece takes 11.5 um. With
+the load back at W = 16.5 the sweep was not run again, and the corners give
+23.1 ppm/C at tt with every leaf extracted (design notes, "Rs folded into
+pieces read 0.6% high, and the TC null moved"). The op bench
+(`benches/op.sp`, run by `make`) prints the operating point and the block
+figures that the size comments in spice/ quote.
 
 The supply bench dips VDD from the corner's supply to every level from 1.9 V
 down to 0 V in 0.1 V steps (benches/supply_dips.spice, typed out by
@@ -210,8 +212,8 @@ dip too deep for the core it holds the core off until the supply is back, so
 that the core starts as it does from EN (design notes, "VREF peaked at 1.77
 to 1.87 V after dips of middle depth"). The peak is met at the three
 corners, and the return at tt and fast_hot; at slow_cold the return misses
-by 1.7 us, which stands in signoff/pending with the crossings' misses. The supply_step bench steps the
-supply to 1.62 V, the bottom of its range, and holds that the reset does not
+by 1.7 us, which stands in signoff/pending with the crossings' misses. The
+supply_step bench steps the supply to 1.62 V, the bottom of its range, and holds that the reset does not
 fire there. The enable bench takes EN low for 100 us and back high (10 ns
 edges through 1 kOhm), and gives the power-down current, VREF with EN low,
 and the start from EN.
