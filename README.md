@@ -186,8 +186,9 @@ and the model hold the random spread. samref_res also holds a count of R1's
 and R2's units and body area traced in the drawn GDS against the schematic
 (0 chains differ), and its planted slip, a unit of R1 wired into R2, is
 caught by the ratio row (11.94). samref_startup also holds that its
-supply-drop reset clears once the supply is back from a dip to 0 V (the reset
-node at most 7.7 uV 20 us after the return), and its two planted slips, the
+supply-drop reset fires in a dip to 0 V (the reset node at 1.01 V at least)
+and clears once the supply is back (at most 7.7 uV 20 us after the return),
+in the startup_reset bench of its own configuration, and its two planted slips, the
 sense copy's gate and the reset's release gate on VSS, are caught by its
 rows. The leaves are not yet placed and wired in one top cell; samref_wires
 holds an estimate of that wiring.
