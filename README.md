@@ -269,7 +269,8 @@ tables in samref/data).
 - benches/: ngspice decks, one per bench (vref, startup, supply,
   supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair,
   mirror, load, bias, res, trim_switch, startup_idle and startup_reset for
-  the drawn leaves); benches/samref_loop.spice is typed out by
+  the drawn leaves, the last two sharing the core levels of
+  benches/startup_core.spice); benches/samref_loop.spice is typed out by
   `python3 -m samref.loopcut`, and benches/supply_dips.spice, the dip
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
