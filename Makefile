@@ -11,9 +11,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 BENCHES = vref startup supply supply_step enable tc psrr loop trim latch
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS = samref_pnp samref_ota_pair samref_mirror samref_res samref_ota_load samref_bias samref_trim samref_startup
+CELLS = samref_pnp samref_ota_pair samref_mirror samref_res samref_ota_load samref_bias samref_trim samref_startup samref_cmp
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
-DRAWERS = layout/samref_layout.py layout/drawing.py layout/res.py layout/ota_load.py layout/bias.py layout/trim.py layout/startup.py
+DRAWERS = layout/samref_layout.py layout/drawing.py layout/res.py layout/ota_load.py layout/bias.py layout/trim.py layout/startup.py layout/cmp.py
 JOBS ?= 4
 
 # A failed run must not hide behind tee
@@ -26,7 +26,7 @@ ALL_CODES = $(shell seq -s, 0 31)
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings trim-mc clean
+.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings trim-mc selftrim clean
 
 all: venv netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
@@ -125,6 +125,16 @@ trim-mc: netlists layout
 	$(PYTHON) -m samref.trimmc build/trim_mc/tt/spec/trim build/trim_mc/slow_cold/spec/trim -o doc/trim_mc.rst || status=1; \
 	exit $$status
 
+# The self-trim at every corner, trimmed at 27 C, about 12 minutes a run (CI holds
+# tt alone). doc/selftrim.rst is typed out from the log, misses too, and the
+# target then fails if a row was missed.
+selftrim: netlists layout
+	mkdir -p build/selftrim
+	status=0; \
+	$(SIGNOFF) sim signoff/samref.toml selftrim --corner tt,slow_cold,fast_hot --at temp=27 --samples 0 -j $(JOBS) --out build/selftrim/corners | tee build/selftrim/corners.log || status=1; \
+	$(PYTHON) -m samref.crossings build/selftrim/corners.log --corners signoff/samref.limits.toml --command "make selftrim" --selftrim -o doc/selftrim.rst; \
+	exit $$status
+
 # The 100-sample mismatch run of the vref bench alone
 mc: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml vref --corner tt --samples 100 -j $(JOBS) --out build/mc
@@ -144,3 +154,18 @@ gmid:
 
 clean:
 	rm -rf build
+
+# The transistor trim of mismatch samples at tt (benches/trim_tc.toml): each
+# sample trimmed at 27 C by the sequencer's rule with an ideal decision, then
+# swept from -40 to 125 C at its code. doc/trim_tc.rst is typed out from the
+# sample folders against the model bench at tt, and the target then fails if a
+# run failed or the trimmed spread missed its row.
+TRIM_TC_SAMPLES ?= 1300
+
+.PHONY: trim-tc
+trim-tc: netlists layout
+	status=0; \
+	$(SIGNOFF) sim signoff/samref.toml model --corner tt -j $(JOBS) --out build/trim_tc/model || status=1; \
+	$(SIGNOFF) sim benches/trim_tc.toml trim_tc --corner tt --samples $(TRIM_TC_SAMPLES) -j $(JOBS) --out build/trim_tc/tt || status=1; \
+	$(PYTHON) -m samref.trimtc build/trim_tc/tt/spec/trim_tc --model build/trim_tc/model/spec/model/tt --samples $(TRIM_TC_SAMPLES) -o doc/trim_tc.rst || status=1; \
+	exit $$status

@@ -8,13 +8,14 @@ rsup sup vdd 10
 
 * TRIM PINS
 .include trim_pins.spice
+.include test_pins.spice
 
 * ENABLE
 * Up with the supply, low from 100 us to 200 us, 10 ns edges through 1 kOhm
 ven en_drive 0 pwl(0 0 10u {vdd} 100u {vdd} 100.01u 0 200u 0 200.01u {vdd})
 ren en_drive en 1k
 
-xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vtrim cmp_on cmp_az cmp_ref cmp_latch cmp_out samref
 cload vref 0 2p
 
 .control

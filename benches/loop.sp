@@ -5,11 +5,12 @@ SAMREF core loop gain, probe in the VG line
 .param inject=0
 vsup vdd 0 {vdd}
 .include trim_pins.spice
+.include test_pins.spice
 
 * ENABLE
 xen vdd en samref_pin_driver level=1
 
-xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vg_cut vg samref_loop
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vtrim cmp_on cmp_az cmp_ref cmp_latch cmp_out vg_cut vg samref_loop
 cload vref 0 2p
 
 * Probe: N0's drain is the return side, the mirror gate line the forward side.

@@ -10,6 +10,7 @@ xtrim vdd vss vref t4 t3 t2 t1 t0 d1 ta4 ta3 ta2 ta1 ta0 d2 tb4 tb3 tb2 tb1 tb0 
 xota tail ota_a b out vg da vss samref_ota
 xbias vdd out tail_bias vss samref_bias
 xstart vdd vdd out da vg vref vss samref_startup
+xcmp vdd vss vref vss vss vdd vdd vss cmp_out samref_cmp
 xwires a b out vref d1 d2 vss samref_wires
 
 * OTA offset, in series with the A input

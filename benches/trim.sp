@@ -22,7 +22,10 @@ rt4 b4 trim4 1k
 * ENABLE
 ren vdd en 1k
 
-xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
+.include pin_driver.spice
+.include test_pins.spice
+
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vtrim cmp_on cmp_az cmp_ref cmp_latch cmp_out samref
 cload vref 0 2p
 
 .control

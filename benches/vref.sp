@@ -9,11 +9,12 @@ rsup sup vdd 10
 
 * TRIM PINS
 .include trim_pins.spice
+.include test_pins.spice
 
 * ENABLE
 xen vdd en samref_pin_driver level=1
 
-xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 samref
+xdut vdd 0 en vref trim4 trim3 trim2 trim1 trim0 vtrim cmp_on cmp_az cmp_ref cmp_latch cmp_out samref
 cload vref 0 2p
 
 * START-UP REPLICA

@@ -31,7 +31,19 @@ VSS         ground     substrate and pnp collectors
 VREF        output     1.200 V after trim, about 250 kOhm, load up to 2 pF
 TRIM[4:0]   input      static trim code, CMOS levels on VDD, 10000 is mid code
 EN          input      power-down when low, CMOS levels on VDD
+VTRIM       input      self-trim threshold, 1.20155 V from the test equipment
+                       during the self-trim; tied to VSS otherwise
+CMP_ON      input      trim comparator's bias on, from the sequencer's cmp_on
+CMP_AZ      input      comparator auto-zero, from cmp_az
+CMP_REF     input      comparator input plates on VTRIM, from cmp_ref
+CMP_LATCH   input      comparator decides, from cmp_latch
+CMP_OUT     output     comparator decision, 1 when VREF is above VTRIM, to the
+                       sequencer's cmp
 ==========  =========  ==========================================================
+
+Outside the self-trim the comparator's pins are held as the sequencer leaves
+them: CMP_ON and CMP_LATCH at 0, CMP_AZ and CMP_REF at 1. VREF then sees only
+the junction of one open switch.
 
 Operating conditions
 --------------------
@@ -253,57 +265,119 @@ Trim-search sequencer
 ---------------------
 
 The sequencer (rtl/samref_seq.sv, with the synchroniser rtl/samref_sync.sv)
-runs a five-step binary search from the MSB on the comparator's decision. For
-each bit it sets the bit, waits for VREF to settle, counts the comparator's
-samples at 1 over a freshly cleared window, and clears the bit when more than
-half were at 1, that is when VREF was above the threshold. The comparator's
-threshold must sit half an LSB above 1.200 V (1.201530 V at tt), so the
-search ends on the code nearest 1.200 V. No count carries across a code
-change. The comparator itself is not part of this IP.
+is soft logic for the microcontroller's own flow. It runs a five-step binary
+search from the MSB on the trim comparator's decisions and clocks the
+comparator's auto-zero. A comparator period is 16 clocks and gives one
+decision. For each bit the sequencer sets the bit, waits 4 periods for VREF to
+settle, counts the decisions at 1 in a freshly cleared window of 128, and
+clears the bit when more than half were 1, that is when VREF was above VTRIM.
+A tie keeps the bit. No count carries across a code change. VTRIM must sit
+half a mean step above 1.200 V, so that the search, which rounds down, ends
+on the code nearest 1.200 V.
 
-=========  =========  =================================================================
-Port       Direction  Description
-=========  =========  =================================================================
-clk        input      1 to 4 MHz
-rst_n      input      active low, asserts asynchronously, released through two flip-flops
-cmp        input      1 when VREF is above the threshold, asynchronous, two-flop synchroniser
-trim[4:0]  output     trim code to TRIM[4:0], 10000 in reset and during the first wait
-done       output     1 once the fifth decision is taken, the code is then held until reset
-=========  =========  =================================================================
+RST_N is the test reset: it returns the code to 10000 and starts a search,
+which needs VTRIM driven. In the field the microcontroller keeps the code
+found at test and loads it with LOAD after every reset, and LOAD also ends a
+search that is under way.
 
-Every wait is counted in clocks at the fastest clock, so a slower clock only
-lengthens it. The clocks to done are seq_bench's, over its 50 parts.
+=============  =========  =================================================================
+Port           Direction  Description
+=============  =========  =================================================================
+clk            input      1 to 4 MHz
+rst_n          input      test reset, asserts asynchronously, released through two flip-flops;
+                          starts a search
+cmp            input      the comparator's CMP_OUT, 1 when VREF is above VTRIM, asynchronous,
+                          two-flop synchroniser
+load           input      synchronous; takes code_in as the trim code, sets done and idles
+                          the comparator; ignored while rst_n is low and for two clocks after
+code_in[4:0]   input      trim code stored at test
+trim[4:0]      output     trim code to TRIM[4:0], 10000 in reset
+cmp_on         output     to CMP_ON, comparator bias
+cmp_az         output     to CMP_AZ, comparator auto-zero switches closed
+cmp_ref        output     to CMP_REF, comparator input plates on VTRIM
+cmp_latch      output     to CMP_LATCH, comparator decides
+done           output     1 after the fifth decision or a load, held until reset
+=============  =========  =================================================================
+
+Every output comes from a flip-flop. In reset, after done and after a load
+the comparator is idle: cmp_on at 0, cmp_az at 1, cmp_ref at 1 and cmp_latch
+at 0. Within a period (clock k = 0 to 15) the phases are:
+
+=========  =====  =====  ======  =======  ==
+Signal     0-3    4-6    7-12    13-14    15
+=========  =====  =====  ======  =======  ==
+cmp_az     1      0      0       0        0
+cmp_ref    1      1      0       0        0
+cmp_latch  0      0      0       1        0
+=========  =====  =====  ======  =======  ==
+
+The plates move to VREF three clocks after the auto-zero opens, so that the
+comparator's first preamp has settled before its second one lets go. Each
+period's decision is read at k = 3 of the next one, so CMP_OUT must settle
+within 5 clocks of the latch. A code change takes effect at k = 5.
+Every wait is counted in clocks, so a slower clock only lengthens it.
 
 ==================================================  ======  ========  =========
 Step                                                Clocks  At 4 MHz  At 1 MHz
 ==================================================  ======  ========  =========
-wait after reset for VREF to start                  256     64 us     256 us
-wait after each code change                         32      8 us      32 us
-decision window, majority count                     2048    512 us    2.05 ms
-done after reset release, slowest part               10631   2.66 ms   10.6 ms
+search start (cmp_on rises) after rst_n rises       3       0.75 us   3 us
+wait for VREF to start, decisions not counted       256     64 us     256 us
+settle wait after each code change                  64      16 us     64 us
+decision window, 128 decisions                      2048    512 us    2.05 ms
+done after rst_n rises                              10760   2.69 ms   10.76 ms
 ==================================================  ======  ========  =========
-
-The 512 us window gives a noise bandwidth of 977 Hz at 4 MHz, which the
-error model assumes, and less at slower clocks.
 
 =========================================  ===============  ===============  ==========================
 Figure                                     Limit            Value            Source and run
 =========================================  ===============  ===============  ==========================
-failures of the self-checking bench        0                0                logic; seq_bench, 50 parts
-                                                                             from the model, 4 and 1 MHz
+failures of the self-checking bench        0                0                logic; seq_bench, 126
+                                                                             parts, 4 and 1 MHz
 unknown outputs after reset                0                0                logic; seq_reset, Icarus
-setup slack, slow corner (ns)              at least 0       196.98           logic; seq_flow
-hold slack, slow corner (ns)               at least 0       0.210            logic; seq_flow
+setup slack, slow corners (ns)             at least 0       196.71           logic; seq_flow
+hold slack, slow corners (ns)              at least 0       0.108            logic; seq_flow
 setup slack, fast corner (ns)              at least 0       198.35           logic; seq_flow
-hold slack, fast corner (ns)               at least 0       0.107            logic; seq_flow
+hold slack, fast corner (ns)               at least 0       0.113            logic; seq_flow
 route violations                           0                0                logic; seq_flow
-cell area (um2)                                             2347             logic; seq_flow
+cell area (um2)                                             2556             logic; seq_flow
 =========================================  ===============  ===============  ==========================
 
 The flow is the kit's stock OpenROAD flow on sky130hd with a 250 ns clock and
-a 5% derate. The kit's cell library has no view at 125 C or 1.98 V, so the
-slow corner is ss at 100 C and 1.60 V and the fast corner ff at -40 C and
-1.95 V.
+a 5% derate. The slow figures are the worse of two views: ss at 100 C and
+1.60 V (196.98 and 0.220 ns), the nearest the kit has to 125 C, and ss at
+-40 C and 1.60 V (196.71 and 0.108 ns), which matches the analog slow_cold
+corner. The fast corner is ff at -40 C and 1.95 V.
+
+The bench's comparator decides once per latch pulse with seeded Gaussian
+noise and a per-part offset, and holds its decision until the next latch.
+Its parts lie within about a noise sigma of the threshold at every code, so
+that the majority decides, and their expected codes are computed from the
+levels, not from the search rule. Stuck, toggling and edge-code comparators,
+loads and resets during a search are covered too.
+
+Trim comparator and self-trim
+-----------------------------
+
+The trim comparator (samref_cmp) compares VREF with VTRIM. While CMP_AZ is
+high, both input capacitors (about 265 fF each) sit on VTRIM and two preamps
+are held in unity feedback, so that their offsets are stored; the first preamp
+lets go when CMP_AZ falls and the second on a delay of its own. When CMP_REF
+falls, the VREF side's plate moves to VREF, and the difference reaches a
+StrongARM latch, which decides on CMP_LATCH's rising edge. An SR latch holds
+CMP_OUT until the next decision. With CMP_REF high VREF sees only the drain
+junction of one open switch.
+
+VTRIM must be 1.20155 V, half a mean step (0.2586%) above 1.200 V, within
+0.2 mV rms, during the self-trim. That tolerance is the stated input of the
+error model; the test equipment must meet it at the pin.
+
+{cmp_table}
+
+The self-trim bench (benches/selftrim.sp) runs the whole circuit with the
+comparator and the sequencer's RTL from the supply ramp to DONE, at 27 C,
+with VTRIM at 1.20155 V through 1 kOhm and the sequencer clocked at 4 MHz. The
+search takes 10,760 clocks from the release of RST_N, 2.69 ms at 4 MHz.
+
+{selftrim_table}
 
 Accuracy after trim
 -------------------

@@ -1067,3 +1067,90 @@ Fix
   signoff/pending with its best figure. What would meet it is a faster pull
   of VG during the start, released by a condition that the high-current
   state cannot hold; that is a change to the start-up's design.
+
+51. The self-trim bench's RTL ran ahead of ngspice
+--------------------------------------------------
+
+What failed
+  With the transistor comparator in place, the self-trim bench printed
+  "Error: time reversal ... in Icarus Shim VPI" once a comparator period,
+  678 times in a run at tt, and signoff voids a run with an ngspice error.
+  With a behavioural comparator in a scratch bench the same deck ran clean.
+
+Cause
+  d_cosim cannot take back a time step. When an output of the RTL fell
+  inside an analog step, d_cosim cut the step back to the output's time,
+  and around the comparator's latch edge ngspice then cut it shorter still,
+  9 ns behind the time that the RTL had already reached.
+
+Fix
+  The RTL's outputs leave 200 ns after its clock edge (d_cosim's delay),
+  more than the longest time step of the run (100 ns), so that no step is
+  ever cut back behind the RTL. Every phase and trim bit moves by the same
+  200 ns. The run at tt then printed no such message. Putting the clock in
+  the bench's wrapper instead of an ngspice pulse source also took the run
+  from about 0.3 to 0.07 s of CPU a microsecond, because a pulse source puts
+  a breakpoint on every edge.
+
+52. The sequencer bench could not see the majority vote
+-------------------------------------------------------
+
+What failed
+  A review ran the sequencer bench with the mutants ``above = |ones`` and
+  ``above = ones[11]``; both gave 0 failures over the 50 parts.
+
+Cause
+  The bench's comparator was ideal, so every window was all 0 or all 1, and
+  its parts reached codes 11 to 20 only. Its expected codes came from the
+  model's search, the same rule as the RTL's.
+
+Fix
+  The bench's comparator decides once per latch pulse with seeded noise
+  (0.45 mV rms a decision) and a per-part offset (0.1 mV sigma), and holds
+  its decision. Parts lie 0.75 to 1.1 noise sigma from the threshold at
+  every code, and the expected code is taken from the levels. The two
+  mutants, kept as planted faults, give 98 and 96 failures (seq_bench at 4
+  and 1 MHz on a scratch copy).
+
+53. A register left out of reset can stall the search with every output known
+-----------------------------------------------------------------------------
+
+What failed
+  With the one-hot trial register taken out of reset on a scratch copy, the
+  reset test printed 0 unknown outputs.
+
+Cause
+  Icarus takes an unknown ``if`` condition as false, so the search stalls in
+  its window with every output at a known value, and Yosys turns the
+  un-reset register into a constant.
+
+Fix
+  The reset test runs three searches and fails unless each reaches DONE. A
+  read of the comparator inside the latch pulse also passed at first,
+  because the bench's comparator changed its output 40 ns after the latch
+  rose; it now gives X from the latch's rise until 40 ns after its fall, and
+  reads at k = 15 and k = 0 give 259 and 260 failures. A read at k = 14, one
+  period late, still passes.
+
+54. A sequencer that moved the comparator's plates before its auto-zero opened still trimmed
+-------------------------------------------------------------------------------------------
+
+What failed
+  The first slip planted for the comparator's phases, the plates moved from
+  VTRIM to VREF one clock before the auto-zero switches open, left the
+  self-trim at tt on code 16 with an error of 0.103%, as without it
+  (``signoff sim`` of the selftrim bench on a scratch copy), so the row could
+  not catch it.
+
+Cause
+  Worked out by hand, not simulated on its own: the plate's move kicks VREF
+  towards VTRIM by about an eighth of their difference (270 fF against
+  2 pF), and VREF has recovered only part of it when the auto-zero opens
+  250 ns later. The stored level then holds a fraction of VREF - VTRIM of
+  the right sign, which is what the compare phase sees once VREF has
+  recovered. The slip costs accuracy near the threshold, not the search.
+
+Fix
+  None in the design, which is right as it stands. The planted slip is a
+  latch placed in the auto-zero phase (k = 2 and 3 for 13 and 14), which
+  leaves the self-trim at tt on code 20, 1.14% high.

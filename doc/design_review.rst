@@ -384,9 +384,9 @@ Cases found by dips of every depth, every trim code at seven corners and
 crossings, longer mismatch runs, trims of mismatch samples on transistors,
 deliberate layout slips, mutants of the sequencer and a read of the model's
 inputs. Rows 3, 4 and 10 were answered by the drawing of the remaining
-leaves. Rows 2, 11, 14, 15, 16 and 18 belong to the trim comparator and the
-sequencer's rework, which are not built yet; their fixes are planned and
-nothing covers them today.
+leaves, and rows 2, 11, 14, 15, 16 and 18 by the trim comparator, the
+self-trim bench, the sequencer's rework and the model's per-temperature
+errors.
 
 .. list-table::
    :header-rows: 1
@@ -507,10 +507,21 @@ nothing covers them today.
    * - 11. The sequencer bench cannot see the majority vote; its reference
        restates the RTL's rule.
      - serious
-     - Not built yet: a comparator with noise and offset in the bench, parts
-       near the threshold, an independent expected code and the two
-       mutants as planted cases.
-     - Nothing yet.
+     - The bench's comparator decides once per latch pulse with seeded
+       Gaussian noise (0.45 mV rms a decision) and a per-part offset
+       (0.1 mV sigma), and holds its output until the next latch. Two parts
+       at every code lie 0.75 to 1.1 noise sigma either side of the
+       threshold, and the expected code is the highest code whose level plus
+       offset is at or below the threshold, computed from the levels. Parts
+       closer than 0.304 mV to the threshold at some code get a range
+       instead of an exact code. Stuck at 0 and at 1, toggling comparators,
+       parts that need codes 0 and 31, loads and resets during a search are
+       covered (design notes, "The sequencer bench could not see the
+       majority vote").
+     - sequencer_bench (0 failures, 126 parts at 4 and 1 MHz); the planted
+       faults tests/faults/seq_majority_any_one.patch and
+       seq_majority_all_ones.patch (98 and 96 failures in seq_bench on a
+       scratch copy) and seq_decision_sense_inverted.patch.
    * - 12. The flow's slack check passed a design timed without its
        constraints (slacks of about 1e39 ns).
      - serious
@@ -534,16 +545,39 @@ nothing covers them today.
        sensitivities within 3% of the model's at tt, Q3 and Rs within 5%).
    * - 14. A reset of the sequencer undoes the trim.
      - serious
-     - Not built yet: a code input with a load.
-     - Nothing yet.
+     - A code input with a synchronous load: LOAD takes CODE_IN as the trim
+       code, sets DONE and idles the comparator, also during a search. The
+       datasheet names RST_N the test reset and asks the microcontroller to
+       load its stored code after every reset.
+     - sequencer_bench (loads in the start wait, in a window, in a settle
+       wait and after DONE, LOAD held through a reset, a reset in a window);
+       seq_reset (a load between two searches).
    * - 15. The reset test cannot see a register left out of reset.
      - minor
-     - Not built yet.
-     - Nothing yet (seq_bench sees it as a missing DONE).
+     - The reset test drives known comparator values through a first search
+       to DONE, a second reset, a load and a third search, checks every
+       output for X or Z on every clock, and fails unless every search
+       reaches DONE. A Yosys pass checks that every output comes from a
+       flip-flop. Of the registers taken out of reset on scratch copies,
+       state, trim, done and the comparator's phase outputs give unknown
+       outputs, and trial stalls the search with every output known (Icarus
+       takes an unknown condition as false), which the DONE count catches;
+       phase, count and ones are loaded before use and are not faults in
+       this RTL (design notes, "A register left out of reset can stall the
+       search with every output known").
+     - sequencer_reset (0 unknown outputs); seq_reset also fails on a search
+       without DONE or an output not from a flip-flop.
    * - 16. Thin settle margin: 6.3 to 7.26 us against an 8 us wait.
      - minor
-     - Not built yet: the self-trim run on transistors.
-     - Nothing yet.
+     - The settle wait is now 4 comparator periods (64 clocks, 16 us at
+       4 MHz) and the first counted latch comes 72 clocks (18 us) after a
+       code change. The self-trim bench runs the core, the comparator and the
+       sequencer's RTL from the supply ramp to DONE and reads VREF at every
+       latch instant: it settles within 0.3 mV (0.1 LSB) by the second latch
+       after a change.
+     - selftrim_settle_margin (12 us at tt, ``signoff sim`` of the selftrim
+       bench); ``make selftrim`` at slow_cold and fast_hot
+       (doc/selftrim.rst).
    * - 17. The README's two commands failed on a fresh machine: ``make``
        stopped at a missing gdstk and ``make check`` at a missing pytest.
      - serious for users

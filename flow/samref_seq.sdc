@@ -12,8 +12,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-set_input_delay  [expr {0.2 * $period}] -clock clk [get_ports {cmp rst_n}]
-set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {trim[*] done}]
+# load and code_in come from the microcontroller on the same clock; the
+# outputs go to the trim switches and the comparator's switches
+set_input_delay  [expr {0.2 * $period}] -clock clk [get_ports {cmp rst_n load code_in[*]}]
+set_output_delay [expr {0.2 * $period}] -clock clk \
+    [get_ports {trim[*] done cmp_on cmp_az cmp_ref cmp_latch}]
 
 # The comparator and the reset are asynchronous, and each enters through its own
 # two-flop synchroniser

@@ -1,7 +1,10 @@
 # SIGN-OFF CORNERS
-define_corners slow fast
-foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
-foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+# The slow corner has two views, at 100 C and at -40 C
+set corners {slow_hot slow_cold fast}
+define_corners {*}$corners
+foreach corner $corners {
+    foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty -corner $corner $lib }
+}
 
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(RESULTS_DIR)/6_final.sdc
@@ -20,7 +23,7 @@ foreach clock [all_clocks] {
 
 # WORST SLACK
 puts "== slack"
-foreach corner {slow fast} {
+foreach corner $corners {
     foreach {check min_max} {setup max hold min} {
         puts "${check}_slack_${corner}_ns = [format %.4f [worst_slack -corner $corner -$min_max]]"
     }

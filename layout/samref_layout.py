@@ -9,6 +9,7 @@ import sys
 import gdstk
 
 import bias
+import cmp
 import ota_load
 import res
 import startup
@@ -335,6 +336,7 @@ DRAWERS = {
     "samref_bias": bias.draw,
     "samref_trim": trim.draw,
     "samref_startup": startup.draw,
+    "samref_cmp": cmp.draw,
 }
 
 

@@ -1,4 +1,4 @@
-"""Types doc/crossings.rst out of the logs of `make crossings`."""
+"""Types doc/crossings.rst and doc/selftrim.rst out of the logs of `make crossings` and `make selftrim`."""
 
 import argparse
 import pathlib
@@ -21,7 +21,25 @@ SHOWN = {
     "psrr": ["vref_op_v", "psrr_1k_db"],
     "loop": ["dc_gain_db", "crossover_khz", "pm_deg"],
     "trim": ["span_pct", "step_max_pct", "step_min_pct"],
+    "selftrim": ["code", "error_pct", "done_us", "settle_us", "settle_margin_us"],
 }
+
+CROSSINGS_INTRO = [
+    "Each bench ran once at each crossing below, without",
+    "mismatch, with every leaf extracted from its layout and an estimate of",
+    "the wiring between the leaves. The rows are those",
+    "of signoff/samref.toml, judged at the crossings. Rows that the configuration",
+    "holds at tt alone (vref_typical, supply_current, off_current) are judged",
+    "here at every crossing too, so a miss of theirs is a figure, not a missed row.",
+]
+
+SELFTRIM_INTRO = [
+    "The self-trim bench ran once at each corner below, trimmed at 27 C, without",
+    "mismatch, with every drawn leaf extracted from its layout and an estimate of",
+    "the wiring between the leaves. The rows are those of signoff/samref.toml,",
+    "which CI holds at tt alone because a run takes about 12 minutes; here they",
+    "are judged at every corner.",
+]
 
 
 def parse_log(text, source):
@@ -57,19 +75,14 @@ def table(header, lines):
     return [rule, row(header), rule] + [row(cells) for cells in lines] + [rule, ""]
 
 
-def document(corners, results, rows, command):
-    out = ["Crossings run", "=============", "",
+def document(corners, results, rows, command, title="Crossings run", intro=CROSSINGS_INTRO, heading="Crossings"):
+    out = [title, "=" * len(title), "",
            "Typed out by ``python3 -m samref.crossings`` from the logs of",
-           f"``{command}``. Each bench ran once at each crossing below, without",
-           "mismatch, with every leaf extracted from its layout and an estimate of",
-           "the wiring between the leaves. The rows are those",
-           "of signoff/samref.toml, judged at the crossings. Rows that the configuration",
-           "holds at tt alone (vref_typical, supply_current, off_current) are judged",
-           "here at every crossing too, so a miss of theirs is a figure, not a missed row.", ""]
+           f"``{command}``."] + intro + [""]
 
-    out += ["Crossings", "---------", ""]
-    out += table(["crossing", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
-                 [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"], c["cap"]]
+    out += [heading, "-" * len(heading), ""]
+    out += table([heading.lower().rstrip("s"), "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
+                 [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "nominal"), c.get("cap", "nominal")]
                   for c in corners])
 
     out += ["Rows", "----", ""]
@@ -82,7 +95,7 @@ def document(corners, results, rows, command):
         names = SHOWN[bench] or sorted({name for entry in lines for name in entry[3]})
         title = f"Bench {bench}"
         out += [title, "-" * len(title), ""]
-        out += table(["crossing", "conditions"] + names,
+        out += table([heading.lower().rstrip("s"), "conditions"] + names,
                      [[corner, at or "corner's own"] + [f"{figures[name]:.5g}" if name in figures else "not printed"
                                                        for name in names]
                       for _, corner, at, figures in lines])
@@ -94,6 +107,7 @@ def main(argv=None):
     parser.add_argument("logs", nargs="+", type=pathlib.Path)
     parser.add_argument("--corners", type=pathlib.Path, default=pathlib.Path("benches/crossings.toml"))
     parser.add_argument("--command", default="make crossings")
+    parser.add_argument("--selftrim", action="store_true", help="the self-trim record at the configuration's corners")
     parser.add_argument("-o", "--output", type=pathlib.Path, required=True)
     args = parser.parse_args(argv)
 
@@ -105,7 +119,11 @@ def main(argv=None):
             raise SystemExit(f"{log}: no figures")
         results += found
         rows += found_rows
-    args.output.write_text(document(corners, results, rows, args.command))
+    if args.selftrim:
+        text = document(corners, results, rows, args.command, "Self-trim run", SELFTRIM_INTRO, "Corners")
+    else:
+        text = document(corners, results, rows, args.command)
+    args.output.write_text(text)
     return 0
 
 

@@ -183,9 +183,80 @@ def trim_figures(times, vref, start, dwell, codes=32, mid_code=16):
             "vref_code0_v": levels[0], "vref_code31_v": levels[-1]}, levels
 
 
+# SELF-TRIM
+
+def rising_edges(times, values, level):
+    """Times at which the curve crosses level going up, interpolated."""
+    edges = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v0 < level <= v1:
+            edges.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return edges
+
+
+def code_at(bits, index, level):
+    """Trim code from the five pin curves, MSB first, at one sample."""
+    code = 0
+    for curve in bits:
+        code = 2 * code + (1 if curve[index] > level else 0)
+    return code
+
+
+def selftrim_figures(times, vref, done, latch, bits, target_v=1.2, tail=20e-6, band_v=0.3e-3,
+                     settle_periods=4, final_decisions=32, merge=1e-6):
+    """Code found, VREF's error from target and the settling of each code change.
+
+    VREF is read at the comparator's latch instants, which is what the decisions
+    see, so the settle time is rounded up to a latch instant. After a code change
+    the sequencer discards settle_periods decisions, and the margin is the time
+    to the first counted latch less the settle time.
+    """
+    level = 0.5 * max(latch)
+    if level <= 0:
+        raise ValueError("the comparator's latch never rose")
+    finished = rising_edges(times, done, level)
+    if not finished:
+        raise ValueError("DONE never rose")
+    done_time = finished[0]
+    if times[-1] - done_time < 2 * tail:
+        raise ValueError("the run ends too soon after DONE to read VREF")
+    settled = [v for t, v in zip(times, vref) if t >= times[-1] - tail]
+    vref_trimmed = sum(settled) / len(settled)
+    code = code_at(bits, len(times) - 1, level)
+
+    # Changes count from the first latch, once the search runs. Bits that move
+    # on one clock edge give one change, however the samples fall.
+    latches = rising_edges(times, latch, level)
+    changes = []
+    for i, moment in enumerate(times[1:]):
+        if latches[0] < moment < done_time and code_at(bits, i, level) != code_at(bits, i + 1, level):
+            if changes and moment - changes[-1] < merge:
+                continue
+            changes.append(moment)
+    if len(changes) < 1:
+        raise ValueError("the trim code never changed before DONE")
+    settle_max, margin_min = 0.0, math.inf
+    for start, end in zip(changes, changes[1:] + [done_time]):
+        instants = [t for t in latches if start < t < end]
+        if len(instants) < settle_periods + final_decisions:
+            raise ValueError(f"too few latches after the code change at {start * 1e6:.1f} us")
+        samples = [interpolate(times, vref, t) for t in instants]
+        final = sum(samples[-final_decisions:]) / final_decisions
+        outside = [i for i, v in enumerate(samples) if abs(v - final) > band_v]
+        first_inside = outside[-1] + 1 if outside else 0
+        settle = instants[first_inside] - start if first_inside < len(instants) else end - start
+        settle_max = max(settle_max, settle)
+        margin_min = min(margin_min, instants[settle_periods] - start - settle)
+
+    return {"code": code, "vref_trimmed_v": vref_trimmed,
+            "error_pct": (vref_trimmed / target_v - 1) * 100, "done_us": done_time * 1e6,
+            "code_changes": len(changes), "settle_us": settle_max * 1e6,
+            "settle_margin_us": margin_min * 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim"])
+    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim", "selftrim"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
@@ -215,6 +286,9 @@ def main(argv=None):
         freqs, (v_return, v_forward, i_through) = read_columns(folder / "loop.txt", 3, True)
         gain = [tian_loop_gain(*point) for point in zip(v_return, v_forward, i_through)]
         figures = loop_figures(freqs, gain)
+    elif args.figure == "selftrim":
+        times, (vref, done, latch, *bits) = read_columns(folder / "selftrim.txt", 8)
+        figures = selftrim_figures(times, vref, done, latch, bits)
     else:
         times, (vref,) = read_columns(folder / "trim.txt", 1)
         figures, _ = trim_figures(times, vref, args.start, args.dwell)

@@ -9,7 +9,13 @@ import sys
 SDC = pathlib.Path(__file__).resolve().parent.parent / "flow" / "samref_seq.sdc"
 
 SECTIONS = ["clocks", "slack", "unconstrained endpoints", "area", "end"]
-FIGURES = ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"]
+CHECKS = ["setup", "hold"]
+
+# The slow corner is timed in two views, at 100 C and at -40 C, and its figures
+# are the worse of the two
+SLOW_VIEWS = ["slow_hot", "slow_cold"]
+VIEWS = SLOW_VIEWS + ["fast"]
+LOG_FIGURES = [f"{timing_check}_slack_{view}_ns" for view in VIEWS for timing_check in CHECKS]
 
 # The comparator enters through u_cmp_sync. Its first flop samples cmp under a
 # false path, so STA leaves that flop's data pin unconstrained on purpose
@@ -84,12 +90,12 @@ def parse_log(text, source):
     slack = {}
     for line_number, line in sections["slack"]:
         match = SLACK_LINE.match(line)
-        if not match or match[1] not in FIGURES:
+        if not match or match[1] not in LOG_FIGURES:
             raise SlackError(f"{source}:{line_number}: unreadable slack line: {line}")
         if match[1] in slack:
             raise SlackError(f"{source}:{line_number}: {match[1]} twice")
         slack[match[1]] = (match[2], number(match[2], f"{source}:{line_number}"))
-    for figure in FIGURES:
+    for figure in LOG_FIGURES:
         if figure not in slack:
             raise SlackError(f"{source}: no {figure}")
 
@@ -128,7 +134,7 @@ def check(report, period, source):
         raise SlackError(f"{source}: clock {name} has a period of {clock_period} ns, not the stated {period} ns")
 
     # A slack of a period or more means that a check had no required time
-    for figure in FIGURES:
+    for figure in LOG_FIGURES:
         text, value = report["slack"][figure]
         if value >= period:
             raise SlackError(f"{source}: {figure} = {text} is not below the period of {period} ns")
@@ -140,7 +146,13 @@ def check(report, period, source):
         raise SlackError(f"{source}: {len(report['endpoints'])} unconstrained endpoints, "
                          "where the synchroniser's first flop alone was due")
 
-    lines = [f"{figure} = {report['slack'][figure][0]}" for figure in FIGURES]
+    slack = report["slack"]
+    lines = []
+    for timing_check in CHECKS:
+        worst = min((slack[f"{timing_check}_slack_{view}_ns"] for view in SLOW_VIEWS), key=lambda figure: figure[1])
+        lines.append(f"{timing_check}_slack_slow_ns = {worst[0]}")
+    for figure in [f"{timing_check}_slack_{view}_ns" for view in ["fast"] + SLOW_VIEWS for timing_check in CHECKS]:
+        lines.append(f"{figure} = {slack[figure][0]}")
     lines.append(f"clock_period_ns = {clock_period:.4f}")
     lines.append(f"area_um2 = {report['area']}")
     return lines

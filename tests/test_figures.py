@@ -369,3 +369,74 @@ def test_minimum_after_the_step():
 def test_minimum_after_a_run_that_ends_before_the_step_fails():
     with pytest.raises(ValueError):
         figures.minimum_after([0.0, 1.0], [1.2, 1.2], 2.0)
+
+
+# SELF-TRIM
+
+PERIOD = 4e-6
+
+
+def selftrim_run(codes, change_times, done_time, tau, end, step=2e-6 / 40, level_of=None):
+    """VREF following each code with one time constant, a latch pulse every period."""
+    level_of = level_of or (lambda code: 1.15 + 0.003 * code)
+    times = [i * step for i in range(int(end / step) + 1)]
+    vref, done, latch, bits = [], [], [], [[] for _ in range(5)]
+    value = level_of(codes[0])
+    for t in times:
+        index = sum(1 for c in change_times if c <= t)
+        target = level_of(codes[index])
+        value += (target - value) * (1 - math.exp(-step / tau))
+        vref.append(value)
+        done.append(1.8 if t >= done_time else 0.0)
+        latch.append(1.8 if (t % PERIOD) >= 0.8 * PERIOD and (t % PERIOD) < 0.9 * PERIOD else 0.0)
+        for k in range(5):
+            bits[k].append(1.8 if codes[index] >> (4 - k) & 1 else 0.0)
+    return times, vref, done, latch, bits
+
+
+def test_selftrim_reads_the_code_and_error_after_done():
+    times, vref, done, latch, bits = selftrim_run([16, 24, 20, 22], [200e-6, 400e-6, 600e-6], 800e-6, 0.5e-6, 900e-6,
+                                                  level_of=lambda code: 1.2012 if code == 22 else 1.1 + 0.001 * code)
+    figures_ = figures.selftrim_figures(times, vref, done, latch, bits)
+    assert figures_["code"] == 22
+    assert figures_["error_pct"] == pytest.approx(0.1, abs=1e-4)
+    assert figures_["code_changes"] == 3
+    assert figures_["done_us"] == pytest.approx(800, abs=0.1)
+
+
+def test_selftrim_error_below_target_is_negative():
+    times, vref, done, latch, bits = selftrim_run([16, 8], [200e-6], 400e-6, 0.5e-6, 500e-6,
+                                                  level_of=lambda code: 1.2 - 0.0024 if code == 8 else 1.2)
+    assert figures.selftrim_figures(times, vref, done, latch, bits)["error_pct"] == pytest.approx(-0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+def test_selftrim_settle_time_of_a_known_step(tau):
+    # 48 mV settling to 0.3 mV takes tau ln(160), read at the next latch instant
+    times, vref, done, latch, bits = selftrim_run([16, 0], [201e-6], 500e-6, tau, 600e-6)
+    figures_ = figures.selftrim_figures(times, vref, done, latch, bits)
+    exact = tau * math.log(0.048 / 0.3e-3)
+    assert exact <= figures_["settle_us"] * 1e-6 <= exact + PERIOD
+    first_counted = 200e-6 + 0.8 * PERIOD + 4 * PERIOD - 201e-6
+    assert figures_["settle_margin_us"] * 1e-6 == pytest.approx(first_counted - figures_["settle_us"] * 1e-6, abs=0.1e-6)
+
+
+def test_selftrim_settle_takes_the_slowest_change_in_either_order():
+    slow_first = selftrim_run([16, 0, 1], [201e-6, 401e-6], 600e-6, 1e-6, 700e-6)
+    slow_last = selftrim_run([1, 0, 16], [201e-6, 401e-6], 600e-6, 1e-6, 700e-6)
+    one = figures.selftrim_figures(*slow_first)["settle_us"]
+    other = figures.selftrim_figures(*slow_last)["settle_us"]
+    assert one == pytest.approx(other, abs=PERIOD * 1e6)
+    assert one > 4
+
+
+def test_selftrim_refuses_a_run_without_done():
+    times, vref, done, latch, bits = selftrim_run([16, 8], [200e-6], 1.0, 0.5e-6, 500e-6)
+    with pytest.raises(ValueError, match="DONE"):
+        figures.selftrim_figures(times, vref, done, latch, bits)
+
+
+def test_selftrim_refuses_a_run_without_a_code_change():
+    times, vref, done, latch, bits = selftrim_run([16], [], 400e-6, 0.5e-6, 500e-6)
+    with pytest.raises(ValueError, match="never changed"):
+        figures.selftrim_figures(times, vref, done, latch, bits)

@@ -38,23 +38,27 @@ def test_constraints_without_a_period_fail():
 
 def test_good_log_gives_its_figures():
     assert judge(GOOD) == [
-        "setup_slack_slow_ns = 196.9803",
-        "hold_slack_slow_ns = 0.2098",
-        "setup_slack_fast_ns = 198.3476",
-        "hold_slack_fast_ns = 0.1073",
+        "setup_slack_slow_ns = 196.7091",
+        "hold_slack_slow_ns = 0.1081",
+        "setup_slack_fast_ns = 198.3462",
+        "hold_slack_fast_ns = 0.1130",
+        "setup_slack_slow_hot_ns = 196.9769",
+        "hold_slack_slow_hot_ns = 0.2200",
+        "setup_slack_slow_cold_ns = 196.7091",
+        "hold_slack_slow_cold_ns = 0.1081",
         "clock_period_ns = 250.0000",
-        "area_um2 = 2347",
+        "area_um2 = 2556",
     ]
 
 
 def test_negative_slack_is_passed_on_with_its_sign():
-    lines = judge(replace(GOOD, "hold_slack_fast_ns = 0.1073", "hold_slack_fast_ns = -0.1073"))
-    assert "hold_slack_fast_ns = -0.1073" in lines
+    lines = judge(replace(GOOD, "hold_slack_fast_ns = 0.1130", "hold_slack_fast_ns = -0.1130"))
+    assert "hold_slack_fast_ns = -0.1130" in lines
 
 
 def test_main_prints_figures_and_fails_on_a_bad_log(capsys):
     assert main([str(CASES / "flow_slack_good.log")]) == 0
-    assert "setup_slack_slow_ns = 196.9803" in capsys.readouterr().out
+    assert "setup_slack_slow_ns = 196.7091" in capsys.readouterr().out
     assert main([str(CASES / "flow_slack_no_clock.log")]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -90,7 +94,8 @@ def test_slack_of_1e39_fails():
         judge((CASES / "flow_slack_1e39.log").read_text())
 
 
-@pytest.mark.parametrize("figure", ["setup_slack_slow_ns", "hold_slack_slow_ns",
+@pytest.mark.parametrize("figure", ["setup_slack_slow_hot_ns", "hold_slack_slow_hot_ns",
+                                    "setup_slack_slow_cold_ns", "hold_slack_slow_cold_ns",
                                     "setup_slack_fast_ns", "hold_slack_fast_ns"])
 def test_each_slack_is_held_below_the_period(figure):
     line = next(line for line in GOOD.splitlines() if line.startswith(figure))
@@ -102,17 +107,70 @@ def test_each_slack_is_held_below_the_period(figure):
 @pytest.mark.parametrize("value", ["NaN", "Inf", "-Inf", "1_0.0", ""])
 def test_slack_that_is_not_a_finite_number_fails(value):
     with pytest.raises(SlackError, match="unreadable slack line"):
-        judge(replace(GOOD, "hold_slack_slow_ns = 0.2098", f"hold_slack_slow_ns = {value}"))
+        judge(replace(GOOD, "hold_slack_slow_cold_ns = 0.1081", f"hold_slack_slow_cold_ns = {value}"))
 
 
-def test_missing_slack_figure_fails():
-    with pytest.raises(SlackError, match="no setup_slack_fast_ns"):
-        judge(replace(GOOD, "setup_slack_fast_ns = 198.3476\n", ""))
+@pytest.mark.parametrize("line", ["setup_slack_fast_ns = 198.3462", "setup_slack_slow_hot_ns = 196.9769",
+                                  "hold_slack_slow_cold_ns = 0.1081"])
+def test_missing_slack_figure_fails(line):
+    figure = line.split(" = ")[0]
+    with pytest.raises(SlackError, match=f"no {figure}"):
+        judge(replace(GOOD, line + "\n", ""))
 
 
 def test_repeated_slack_figure_fails():
     with pytest.raises(SlackError, match="twice"):
-        judge(replace(GOOD, "hold_slack_fast_ns = 0.1073", "hold_slack_fast_ns = 0.1073\nhold_slack_fast_ns = 0.1073"))
+        judge(replace(GOOD, "hold_slack_fast_ns = 0.1130", "hold_slack_fast_ns = 0.1130\nhold_slack_fast_ns = 0.1130"))
+
+
+# SLOW VIEWS
+
+def slow_views(setup_hot, hold_hot, setup_cold, hold_cold):
+    text = replace(GOOD, "setup_slack_slow_hot_ns = 196.9769", f"setup_slack_slow_hot_ns = {setup_hot}")
+    text = replace(text, "hold_slack_slow_hot_ns = 0.2200", f"hold_slack_slow_hot_ns = {hold_hot}")
+    text = replace(text, "setup_slack_slow_cold_ns = 196.7091", f"setup_slack_slow_cold_ns = {setup_cold}")
+    text = replace(text, "hold_slack_slow_cold_ns = 0.1081", f"hold_slack_slow_cold_ns = {hold_cold}")
+    return judge(text)
+
+
+@pytest.mark.parametrize("hot, cold, worst", [
+    ("120.5000", "180.2500", "120.5000"),
+    ("180.2500", "120.5000", "120.5000"),
+    ("-0.3000", "0.4000", "-0.3000"),
+    ("0.4000", "-0.3000", "-0.3000"),
+])
+def test_slow_setup_is_the_worse_view_in_either_order(hot, cold, worst):
+    lines = slow_views(hot, "5.0000", cold, "5.0000")
+    assert lines[0] == f"setup_slack_slow_ns = {worst}"
+    assert f"setup_slack_slow_hot_ns = {hot}" in lines
+    assert f"setup_slack_slow_cold_ns = {cold}" in lines
+
+
+@pytest.mark.parametrize("hot, cold, worst", [
+    ("0.1500", "0.9000", "0.1500"),
+    ("0.9000", "0.1500", "0.1500"),
+    ("-0.0200", "0.0100", "-0.0200"),
+    ("0.0100", "-0.0200", "-0.0200"),
+])
+def test_slow_hold_is_the_worse_view_in_either_order(hot, cold, worst):
+    lines = slow_views("190.0000", hot, "190.0000", cold)
+    assert lines[1] == f"hold_slack_slow_ns = {worst}"
+    assert f"hold_slack_slow_hot_ns = {hot}" in lines
+    assert f"hold_slack_slow_cold_ns = {cold}" in lines
+
+
+def test_slow_figures_come_from_the_slow_views_only():
+    lines = judge(replace(GOOD, "hold_slack_fast_ns = 0.1130", "hold_slack_fast_ns = 0.0010"))
+    assert "hold_slack_slow_ns = 0.1081" in lines
+    assert "hold_slack_fast_ns = 0.0010" in lines
+
+
+def test_log_with_a_single_slow_view_fails():
+    text = replace(GOOD, "setup_slack_slow_hot_ns = 196.9769\nhold_slack_slow_hot_ns = 0.2200\n"
+                         "setup_slack_slow_cold_ns = 196.7091\nhold_slack_slow_cold_ns = 0.1081\n",
+                   "setup_slack_slow_ns = 196.9769\nhold_slack_slow_ns = 0.2200\n")
+    with pytest.raises(SlackError, match="unreadable slack line: setup_slack_slow_ns"):
+        judge(text)
 
 
 # UNCONSTRAINED ENDPOINTS
@@ -154,7 +212,7 @@ def test_missing_section_fails():
 
 
 def test_garbled_line_fails():
-    with pytest.raises(SlackError, match="unreadable slack line: setup_slack_slow_ns = 196.98.03"):
+    with pytest.raises(SlackError, match="unreadable slack line: setup_slack_slow_hot_ns = 196.97.69"):
         judge((CASES / "flow_slack_garbled.log").read_text())
 
 
@@ -164,7 +222,7 @@ def test_tool_message_inside_a_section_fails():
 
 
 def test_sections_out_of_order_fail():
-    area = "== area\nDesign area 2347 um^2 36% utilization.\n"
+    area = "== area\nDesign area 2556 um^2 38% utilization.\n"
     text = replace(GOOD, area, "")
     text = replace(text, "== unconstrained endpoints", area + "== unconstrained endpoints")
     with pytest.raises(SlackError, match="where 'unconstrained endpoints' was due"):
@@ -178,4 +236,4 @@ def test_section_after_the_end_fails():
 
 def test_missing_area_line_fails():
     with pytest.raises(SlackError, match="design area"):
-        judge(replace(GOOD, "Design area 2347 um^2 36% utilization.\n", ""))
+        judge(replace(GOOD, "Design area 2556 um^2 38% utilization.\n", ""))

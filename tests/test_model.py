@@ -153,13 +153,53 @@ def test_committed_part_table_matches_its_generator(tmp_path):
     assert output.read_text() == (CASES / "seq_parts.txt").read_text()
 
 
-def test_model_prints_each_row_figure_once_from_saved_coefficients(capsys):
-    assert model.main(["--coefficients", str(model.COEFFICIENTS), "--samples", "2000"]) == 0
+def complete(coefficients):
+    """The saved tt coefficients with errors held over temperature, a comparator and the decision noise added."""
+    middle = model.BLOCK_TEMPERATURES_C.index(model.TRIM_TEMPERATURE_C)
+    covariance = {name: (sigma**2 * numpy.ones((3, 3))).tolist()
+                  for name, sigma in model.device_sigmas(coefficients["blocks"]).items()}
+    assert all(values[middle][middle] > 0 for values in covariance.values())
+    coefficients["blocks"]["temperature"] = {"temperatures_c": list(model.BLOCK_TEMPERATURES_C),
+                                             "covariance": covariance}
+    coefficients["comparator"] = {"offset_mean_v": 20e-6, "offset_sigma_v": 0.13e-3, "noise_vrms": 0.23e-3}
+    coefficients["noise"].update(window_vrms=130e-6, sample_vrms=430e-6)
+    return coefficients
+
+
+@pytest.mark.parametrize("section", ["temperature", "comparator", "window_vrms"])
+def test_coefficients_without_a_trim_input_fail(tmp_path, capsys, section):
+    coefficients = complete(json.loads(model.COEFFICIENTS.read_text()))
+    if section == "temperature":
+        del coefficients["blocks"]["temperature"]
+    elif section == "comparator":
+        del coefficients["comparator"]
+    else:
+        del coefficients["noise"]["window_vrms"]
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps(coefficients))
+    assert model.main(["--coefficients", str(path), "--samples", "200"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_model_prints_each_row_figure_once(tmp_path, capsys):
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps(complete(json.loads(model.COEFFICIENTS.read_text()))))
+    assert model.main(["--coefficients", str(path), "--samples", "2000"]) == 0
     printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
     names = [name for name, _ in printed]
-    for name in ("untrimmed_3sigma_pct", "trimmed_3sigma_pct", "trimmed_tc_ppm", "comparator_sigma_mv",
-                 "noise_01_10hz_uvrms", "noise_10hz_100khz_uvrms"):
+    for name in ("untrimmed_3sigma_pct", "trimmed_3sigma_pct", "trimmed_tc_ppm", "cmp_offset_sigma_mv",
+                 "decision_noise_uvrms", "noise_01_10hz_uvrms", "noise_10hz_100khz_uvrms"):
         assert names.count(name) == 1
     values = dict(printed)
     assert 1.0 < float(values["untrimmed_3sigma_pct"]) < 2.0
     assert 0.2 < float(values["trimmed_3sigma_pct"]) < float(values["untrimmed_3sigma_pct"])
+
+
+def test_errors_held_over_temperature_give_the_old_model_s_tc(tmp_path):
+    # With every error the same at each temperature, the TC is that of errors held constant
+    coefficients = complete(json.loads(model.COEFFICIENTS.read_text()))
+    rng = numpy.random.default_rng(model.SEED)
+    held = model.vref_curves(coefficients, model.draw_devices(coefficients, 3000, rng, over_temperatures=False))
+    rng = numpy.random.default_rng(model.SEED)
+    moving = model.vref_curves(coefficients, model.draw_devices(coefficients, 3000, rng))
+    assert moving == pytest.approx(held, abs=1e-12)

@@ -35,10 +35,15 @@ def write_wrdata(path, scale, *columns):
 # BLOCK BENCHES
 
 SAMPLES = model.BLOCK_SAMPLES
+TEMPS = model.BLOCK_TEMPERATURES_C
 POINT = {
     "tail": 0.52e-6, "branch": 2.05e-6, "vref": 1.2001, "e3": 0.6968, "b": 0.6983, "e2": 0.6439,
 }
-PAIR_GM = 5.0e-6
+# The core's point moves with temperature, and the benches follow it
+POINTS = {t: dict(POINT, tail=0.52e-6 * (1 + 4e-3 * (t - 27)), branch=2.05e-6 * (1 + 3e-3 * (t - 27)),
+                  e3=0.6968 - 1.8e-3 * (t - 27), e2=0.6439 - 1.9e-3 * (t - 27), b=0.6983 - 1.7e-3 * (t - 27))
+          for t in TEMPS}
+PAIR_GM = {-40.0: 4.1e-6, 27.0: 5.0e-6, 125.0: 5.7e-6}
 PAIR_OFFSET_V = 0.45e-3
 LOAD_OFFSET_V = 0.26e-3
 MIRROR_OWN = {"p0": 0.004, "p1": 0.001, "p2": 0.003, "p3": 0.002}
@@ -49,58 +54,82 @@ RESISTORS = {                   # ohms and own share, as R2's string runs from V
     "rs": (10.2e6, 0.00034), "r1": (26540.0, 0.002),
 }
 
+# Each error at a temperature is SCALE times its 27 C error, plus OWN times an
+# error of its own there, so the covariance between temperatures is known
+SCALE = {"offset": {-40.0: 1.0, 27.0: 1.0, 125.0: 1.0}, "load": {-40.0: 1.1, 27.0: 1.0, 125.0: 0.9},
+         "mirror": {-40.0: 1.26, 27.0: 1.0, 125.0: 0.79}, "pnp": {-40.0: 1.2, 27.0: 1.0, 125.0: 0.8},
+         "res": {-40.0: 1.01, 27.0: 1.0, 125.0: 0.98}}
+OWN = {"pnp": {-40.0: 0.9, 27.0: 0.0, 125.0: -0.6}}
 
-def mirror_samples(own):
-    z = exact_normal(SAMPLES, 4, 3)
-    errors = {name: own[name] * z[:, index] for index, name in enumerate(("p0", "p1", "p2", "p3"))}
+
+def known_covariance(kind, sigma):
+    scale = numpy.array([SCALE[kind][t] for t in TEMPS])
+    own = numpy.array([OWN.get(kind, {}).get(t, 0.0) for t in TEMPS])
+    return sigma**2 * (numpy.outer(scale, scale) + numpy.outer(own, own))
+
+
+def errors_at(kind, z, w, temperature):
+    return SCALE[kind][temperature] * z + OWN.get(kind, {}).get(temperature, 0.0) * w
+
+
+def mirror_samples(own, temperature):
+    z = exact_normal(SAMPLES, 8, 3)
+    errors = {name: own[name] * errors_at("mirror", z[:, index], z[:, index + 4], temperature)
+              for index, name in enumerate(("p0", "p1", "p2", "p3"))}
+    branch = POINTS[temperature]["branch"]
 
     # Each output carries its own error less that of P0, whose VG it shares
-    return [{f"i(vd{i}_0)": POINT["branch"] * (1 + errors[f"p{i}"][s] - errors["p0"][s]) for i in (1, 2, 3)}
+    return [{f"i(vd{i}_0)": branch * (1 + errors[f"p{i}"][s] - errors["p0"][s]) for i in (1, 2, 3)}
             for s in range(SAMPLES)]
 
 
-def pnp_samples():
+def pnp_samples(temperature):
     # ln IS of Q1, the eight Q2 units and Q3, each with the same current into the emitter
-    units = IS_SHARE * exact_normal(SAMPLES, 10, 4)
+    z = exact_normal(SAMPLES, 20, 4)
+    units = IS_SHARE * errors_at("pnp", z[:, :10], z[:, 10:], temperature)
     saturation = 1e-17 * numpy.exp(units)
-    current = POINT["branch"]
+    current = POINTS[temperature]["branch"]
+    vt = model.thermal_voltage(temperature)
     return [{
-        "v(e1_0)": VT_27 * math.log(current / saturation[s, 0]),
-        "v(e2_0)": VT_27 * math.log(current / saturation[s, 1:9].sum()),
-        "v(e3_0)": VT_27 * math.log(current / saturation[s, 9]),
+        "v(e1_0)": vt * math.log(current / saturation[s, 0]),
+        "v(e2_0)": vt * math.log(current / saturation[s, 1:9].sum()),
+        "v(e3_0)": vt * math.log(current / saturation[s, 9]),
     } for s in range(SAMPLES)]
 
 
-def pair_samples():
+def pair_samples(temperature):
     offset = PAIR_OFFSET_V * exact_normal(SAMPLES, 1, 1)[:, 0]
-    half = POINT["tail"] / 2
+    half = POINTS[temperature]["tail"] / 2
+    gm = PAIR_GM[temperature]
 
     # Gate B rises by the step: A takes more of the tail
     def currents(v):
-        return {"i(vda0)": half + PAIR_GM * v / 2, "i(vdb0)": half - PAIR_GM * v / 2}
+        return {"i(vda0)": half + gm * v / 2, "i(vdb0)": half - gm * v / 2}
     return [(currents(v), currents(v + model.STEP_V)) for v in offset]
 
 
-def load_samples():
-    offset = LOAD_OFFSET_V * exact_normal(SAMPLES, 1, 2)[:, 0]
-    return [{"i(vout0)": -(POINT["tail"] / 2 + PAIR_GM * v)} for v in offset]
+def load_samples(temperature):
+    offset = LOAD_OFFSET_V * SCALE["load"][temperature] * exact_normal(SAMPLES, 1, 2)[:, 0]
+    return [{"i(vout0)": -(POINTS[temperature]["tail"] / 2 + PAIR_GM[temperature] * v)} for v in offset]
 
 
-def res_samples():
+def res_samples(temperature):
     z = exact_normal(SAMPLES, len(RESISTORS), 5)
-    ohms = {name: value * (1 + share * z[:, index]) for index, (name, (value, share)) in enumerate(RESISTORS.items())}
+    point = POINTS[temperature]
+    ohms = {name: value * (1 + share * SCALE["res"][temperature] * z[:, index])
+            for index, (name, (value, share)) in enumerate(RESISTORS.items())}
     string = ["seg4", "seg3", "seg2", "seg1", "seg0", "r2_body"]
     samples = []
     for s in range(SAMPLES):
-        current = (POINT["vref"] - POINT["e3"]) / sum(ohms[name][s] for name in string)
+        current = (point["vref"] - point["e3"]) / sum(ohms[name][s] for name in string)
         sample = {}
-        level = POINT["vref"]
+        level = point["vref"]
         for node, name in zip(model.RESISTOR_NODES, string):
             level -= current * ohms[name][s]
             sample[f"v(x0.{node})"] = level
-        sample["i(vbg0)"] = -(current + POINT["vref"] / ohms["rs"][s])
+        sample["i(vbg0)"] = -(current + point["vref"] / ohms["rs"][s])
         sample["i(ve3_0)"] = current
-        sample["i(ve2_0)"] = (POINT["b"] - POINT["e2"]) / ohms["r1"][s]
+        sample["i(ve2_0)"] = (point["b"] - point["e2"]) / ohms["r1"][s]
         samples.append(sample)
     return samples
 
@@ -111,34 +140,40 @@ def copy_vectors(block, copy):
     return model.BLOCK_BATCHES[block](copy + 1)[2][len(before):]
 
 
-def bench_results(block, samples):
-    """A block's results as its decks write them, from each sample's values under copy 0's vector names."""
+def bench_results(block, samples_at):
+    """A block's results as its decks give them, one layer a block temperature, from each sample's values under
+    copy 0's vector names."""
     names = copy_vectors(block, 0)
     results = []
     for batch in range(SAMPLES // model.BATCH):
-        rows = [[], []]
-        for copy in range(model.BATCH):
-            assert len(copy_vectors(block, copy)) == len(names)
-            sample = samples[batch * model.BATCH + copy]
-            for part, values in enumerate(sample if block == "pair" else (sample,)):
-                rows[part] += [values[name] for name in names]
-        results.append((block, batch, numpy.array(rows if block == "pair" else rows[0])))
+        layers = []
+        for temperature in TEMPS:
+            samples = samples_at[temperature]
+            rows = [[], []]
+            for copy in range(model.BATCH):
+                assert len(copy_vectors(block, copy)) == len(names)
+                sample = samples[batch * model.BATCH + copy]
+                for part, values in enumerate(sample if block == "pair" else (sample,)):
+                    rows[part] += [values[name] for name in names]
+            layers.append(rows if block == "pair" else rows[0])
+        results.append((block, batch, numpy.array(layers)))
     return results
 
 
 def statistics(own=MIRROR_OWN):
     results = []
-    for block, samples in (("pair", pair_samples()), ("load", load_samples()), ("mirror", mirror_samples(own)),
-                           ("pnp", pnp_samples()), ("res", res_samples())):
-        results += bench_results(block, samples)
-    return model.block_statistics(results[::-1], POINT)
+    for block, make in (("pair", pair_samples), ("load", load_samples), ("mirror", lambda t: mirror_samples(own, t)),
+                        ("pnp", pnp_samples), ("res", res_samples)):
+        results += bench_results(block, {t: make(t) for t in TEMPS})
+    return model.block_statistics(results[::-1], POINTS)
 
 
 def test_pair_and_load_offsets_are_referred_through_the_pair_gm():
     stats = statistics()
-    assert stats["pair_gm_us"] == pytest.approx(1e6 * PAIR_GM, rel=1e-9)
+    assert stats["pair_gm_us"] == pytest.approx(1e6 * PAIR_GM[27.0], rel=1e-9)
     assert stats["pair_offset_v"] == pytest.approx(PAIR_OFFSET_V, rel=1e-9)
     assert stats["load_offset_v"] == pytest.approx(LOAD_OFFSET_V, rel=1e-9)
+    assert stats["temperature"]["pair_gm_us"] == pytest.approx([1e6 * PAIR_GM[t] for t in TEMPS], rel=1e-9)
 
 
 @pytest.mark.parametrize("own", [MIRROR_OWN, {"p0": 0.004, "p1": 0.002, "p2": 0.003, "p3": 0.001}])
@@ -188,18 +223,96 @@ def test_mirror_shares_keep_the_outputs_in_order():
 
 
 def test_block_files_are_read_in_vector_order(tmp_path):
-    write_wrdata(tmp_path / "samples.txt.zero", [1.8], [1e-7], [2e-7], [3e-7], [4e-7])
-    write_wrdata(tmp_path / "samples.txt.step", [1.8], [5e-7], [6e-7], [7e-7], [8e-7])
-    values = model.read_samples(tmp_path, "pair", 4)
+    write_wrdata(tmp_path / "zero_m40.txt", [1.8], [1e-7], [2e-7], [3e-7], [4e-7])
+    write_wrdata(tmp_path / "step_m40.txt", [1.8], [5e-7], [6e-7], [7e-7], [8e-7])
+    values = model.read_samples(tmp_path, "pair", 4, "m40")
     assert values.tolist() == [[1e-7, 2e-7, 3e-7, 4e-7], [5e-7, 6e-7, 7e-7, 8e-7]]
-    (tmp_path / "samples.txt.step").unlink()
     with pytest.raises(model.ModelError):
-        model.read_samples(tmp_path, "pair", 4)
+        model.read_samples(tmp_path, "pair", 4, "125")
+    (tmp_path / "step_m40.txt").unlink()
+    with pytest.raises(model.ModelError):
+        model.read_samples(tmp_path, "pair", 4, "m40")
 
-    write_wrdata(tmp_path / "samples.txt", [0.7], [1.1], [1.05])
-    assert model.read_samples(tmp_path, "pnp", 2).tolist() == [1.1, 1.05]
+    write_wrdata(tmp_path / "samples_125.txt", [0.7], [1.1], [1.05])
+    assert model.read_samples(tmp_path, "pnp", 2, "125").tolist() == [1.1, 1.05]
     with pytest.raises(model.ModelError):
-        model.read_samples(tmp_path, "pnp", 3)
+        model.read_samples(tmp_path, "pnp", 3, "125")
+
+
+# ERRORS OVER TEMPERATURE
+
+def test_temperature_labels_name_the_files():
+    assert [model.temperature_label(t) for t in TEMPS] == ["m40", "27", "125"]
+    assert model.block_run_order() == [27.0, -40.0, 125.0]
+
+
+@pytest.mark.parametrize("kind, sigma, names", [
+    ("offset", PAIR_OFFSET_V, ["pair_offset"]), ("load", LOAD_OFFSET_V, ["load_offset"]),
+    ("mirror", None, ["p0", "p1", "p2", "p3"]), ("pnp", IS_SHARE, ["is"]),
+    ("res", None, ["r1", "r2_body", "rs", "seg0", "seg4"]),
+])
+def test_block_covariance_over_temperature(kind, sigma, names):
+    covariance = statistics()["temperature"]["covariance"]
+    for name in names:
+        own = sigma if sigma is not None else MIRROR_OWN.get(name) or RESISTORS[name][1]
+        # The pnp's sums of exponentials and the resistors' shares of their own mean leave a little
+        assert numpy.array(covariance[name]) == pytest.approx(known_covariance(kind, own), rel=5e-3, abs=1e-12), name
+
+
+def test_temperature_spread_reads_ratios_and_correlations():
+    ratio, correlation = model.temperature_spread(known_covariance("pnp", IS_SHARE))
+    assert ratio == pytest.approx([math.hypot(1.2, 0.9), math.hypot(0.8, 0.6)], rel=1e-12)
+    assert correlation == pytest.approx([1.2 / math.hypot(1.2, 0.9), 0.8 / math.hypot(0.8, 0.6)], rel=1e-12)
+    ratio, correlation = model.temperature_spread(known_covariance("mirror", 0.003))
+    assert ratio == pytest.approx([1.26, 0.79], rel=1e-12) and correlation == pytest.approx([1, 1], rel=1e-12)
+
+
+def test_mirror_covariances_separate_p0_at_every_temperature():
+    z = exact_normal(2000, 8, 9)
+    own = [0.004, 0.001, 0.003, 0.002]
+    scale = numpy.array([1.26, 1.0, 0.79])
+    devices = numpy.stack([own[i] * (z[:, i, None] * scale + z[:, i + 4, None] * [0.3, 0, -0.2])
+                           for i in range(4)], axis=1)
+    outputs = devices[:, 1:] - devices[:, :1]
+    found = model.mirror_covariances(outputs)
+    for index, sigma in enumerate(own):
+        expected = sigma**2 * (numpy.outer(scale, scale) + numpy.outer([0.3, 0, -0.2], [0.3, 0, -0.2]))
+        assert found[index] == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+def test_parabola_through_the_block_temperatures():
+    weights = model.temperature_weights()
+    assert weights.shape == (len(TEMPERATURES), 3)
+    assert weights[AT_27] == pytest.approx([0, 1, 0], abs=1e-15)
+    assert weights[0] == pytest.approx([1, 0, 0], abs=1e-15) and weights[-1] == pytest.approx([0, 0, 1], abs=1e-15)
+    curve = 2e-3 - 3e-5 * TEMPERATURES + 4e-7 * TEMPERATURES**2
+    nodes = 2e-3 - 3e-5 * numpy.array(TEMPS) + 4e-7 * numpy.array(TEMPS) ** 2
+    assert weights @ nodes == pytest.approx(curve, rel=1e-12)
+    # The line through the ends, bent by the middle point's distance from it
+    line = 1.26 + (0.79 - 1.26) * (75 + 40) / 165
+    bend = (1.0 - (1.26 + (0.79 - 1.26) * 67 / 165)) * (75 + 40) * (75 - 125) / ((27 + 40) * (27 - 125))
+    assert (weights @ [1.26, 1.0, 0.79])[TEMPERATURES.tolist().index(75.0)] == pytest.approx(line + bend, rel=1e-12)
+    assert line + bend == pytest.approx(0.87187, abs=1e-5)
+
+
+@pytest.mark.parametrize("kind", ["mirror", "pnp"])
+def test_errors_over_temperature_keep_the_27_c_draw_and_follow_the_covariance(kind):
+    covariance = known_covariance(kind, 0.003)
+    rng = numpy.random.default_rng(12)
+    at_27 = rng.normal(0, 0.003, 200000)
+    errors = model.over_temperature(at_27, covariance, rng)
+    assert errors.shape == (200000, 3)
+    assert numpy.array_equal(errors[:, 1], at_27)
+    assert numpy.cov(errors, rowvar=False) == pytest.approx(covariance, rel=0.02, abs=1e-8)
+
+
+def test_errors_over_temperature_follow_a_falling_error():
+    # An error that changes sign from cold to hot
+    covariance = 1e-6 * numpy.array([[1.0, -0.8, -0.5], [-0.8, 1.0, 0.6], [-0.5, 0.6, 1.0]])
+    rng = numpy.random.default_rng(13)
+    errors = model.over_temperature(rng.normal(0, 1e-3, 200000), covariance, rng)
+    found = numpy.corrcoef(errors, rowvar=False)
+    assert found[0, 1] == pytest.approx(-0.8, abs=0.01) and found[1, 2] == pytest.approx(0.6, abs=0.01)
 
 
 # SENSITIVITIES
@@ -328,24 +441,44 @@ DEVICE_SIGMAS = {
 SHARES = {"r1": 0.002, "r2_body": 0.00065, "rs": 0.00034,
           "seg0": 0.0095, "seg1": 0.0065, "seg2": 0.0048, "seg3": 0.0034, "seg4": 0.0021}
 OHMS = {"r2_body": 232800.0, "seg4": 26880.0, "seg3": 13440.0, "seg2": 6720.0, "seg1": 3360.0, "seg0": 1680.0}
+RATIOS = {"pair_offset": (1.0, 1.0), "load_offset": (1.1, 0.9), "p0": (1.26, 0.79), "p1": (1.26, 0.79),
+          "p2": (1.26, 0.79), "p3": (1.26, 0.79), "is": (1.8, 1.7), "r1": (1.0, 1.0), "r2_body": (1.0, 1.0),
+          "rs": (1.0, 1.0), "seg0": (1.0, 1.0), "seg1": (1.0, 1.0), "seg2": (1.0, 1.0), "seg3": (1.0, 1.0),
+          "seg4": (1.0, 1.0)}
 
 
-def synthetic_coefficients(sensitivity=None):
+def covariances(blocks, correlation=1.0):
+    """Each device's covariance over temperature: RATIOS of its 27 C sigma at the ends, with this correlation
+    to 27 C (and between the ends, its square)."""
+    found = {}
+    for name, sigma in model.device_sigmas(blocks).items():
+        scale = numpy.array([RATIOS[name][0], 1.0, RATIOS[name][1]]) * sigma
+        links = numpy.array([[1, correlation, correlation**2], [correlation, 1, correlation],
+                             [correlation**2, correlation, 1]])
+        found[name] = (numpy.outer(scale, scale) * links).tolist()
+    return found
+
+
+def synthetic_coefficients(sensitivity=None, correlation=1.0):
     levels = 1.151 + 3.06e-3 * numpy.arange(model.CODES)[:, None] + 1e-5 * (TEMPERATURES - 27)[None, :]
+    blocks = dict(DEVICE_SIGMAS, resistor_share=SHARES, resistor_ohm=OHMS)
+    blocks["temperature"] = {"temperatures_c": list(TEMPS), "covariance": covariances(blocks, correlation)}
     return {
         "point": {"r2": 260600.0},
-        "blocks": dict(DEVICE_SIGMAS, resistor_share=SHARES, resistor_ohm=OHMS),
+        "blocks": blocks,
         "sensitivity": {name: list(values) for name, values in (sensitivity or true_sensitivities()).items()},
         "levels": levels.tolist(),
-        "noise": {"decision_vrms": 0.0, "tau_us": 0.8},
+        "noise": {"window_vrms": 0.0, "sample_vrms": 0.0, "tau_us": 0.8},
+        "comparator": {"offset_mean_v": 0.0, "offset_sigma_v": 0.0, "noise_vrms": 0.0},
     }
 
 
 def quiet_draws(samples):
     names = ("offset", "p0", "p1", "p2", "p3", "q1", "q3", "r1", "r2_body", "rs")
-    draws = {name: numpy.zeros(samples) for name in names}
-    draws["q2_unit"] = numpy.zeros((samples, 8))
-    draws["segments"] = numpy.zeros((samples, model.BITS))
+    grid = len(TEMPERATURES)
+    draws = {name: numpy.zeros((samples, grid)) for name in names}
+    draws["q2_unit"] = numpy.zeros((samples, 8, grid))
+    draws["segments"] = numpy.zeros((samples, model.BITS, grid))
     return draws
 
 
@@ -353,13 +486,24 @@ def quiet_draws(samples):
 def test_one_device_moves_every_code_by_its_sensitivity(device):
     coefficients = synthetic_coefficients()
     draws = quiet_draws(2)
-    draws[device][:] = [1e-3, -2e-3]
+    draws[device][:] = [[1e-3], [-2e-3]]
     curves = model.vref_curves(coefficients, draws)
     nominal = numpy.array(coefficients["levels"])
     truth = true_sensitivities()[device]
     for code in (0, 16, 31):
         assert curves[0, code] - nominal[code] == pytest.approx(1e-3 * truth, rel=1e-9)
         assert curves[1, code] - nominal[code] == pytest.approx(-2e-3 * truth, rel=1e-9)
+
+
+@pytest.mark.parametrize("device", ["offset", "p2", "q1"])
+def test_an_error_that_moves_with_temperature_moves_vref_with_it(device):
+    # The error grows from cold to hot and changes sign on the way
+    coefficients = synthetic_coefficients()
+    draws = quiet_draws(1)
+    error = 1e-3 * (TEMPERATURES - 10) / 50
+    draws[device][0] = error
+    moved = model.vref_curves(coefficients, draws)[0, 16] - numpy.array(coefficients["levels"])[16]
+    assert moved == pytest.approx(error * true_sensitivities()[device], rel=1e-9, abs=1e-15)
 
 
 def test_q2_units_add_up():
@@ -398,9 +542,13 @@ def test_a_segment_counts_only_while_its_bit_is_1(bit):
             assert moved[code] == pytest.approx(0.0, abs=1e-15), code
 
 
+def draw_sigmas(draws, index):
+    return {name: values[..., index].std(axis=0, ddof=1) for name, values in draws.items()}
+
+
 def test_draws_take_each_device_s_own_sigma():
     draws = model.draw_devices(synthetic_coefficients(), 40000, numpy.random.default_rng(3))
-    sigma = {name: values.std(axis=0, ddof=1) for name, values in draws.items()}
+    sigma = draw_sigmas(draws, AT_27)
     expected = {
         "offset": math.hypot(DEVICE_SIGMAS["pair_offset_v"], DEVICE_SIGMAS["load_offset_v"]),
         "p0": 0.004, "p1": 0.003, "p2": 0.0029, "p3": 0.0031, "q1": 0.0025, "q3": 0.0025,
@@ -408,10 +556,53 @@ def test_draws_take_each_device_s_own_sigma():
     }
     for name, value in expected.items():
         assert sigma[name] == pytest.approx(value, rel=0.02), name
-    assert draws["q2_unit"].shape == (40000, 8)
+    assert draws["q2_unit"].shape == (40000, 8, len(TEMPERATURES))
     assert sigma["q2_unit"] == pytest.approx([0.0025] * 8, rel=0.02)
-    assert draws["q2_unit"].sum(axis=1).std() == pytest.approx(0.0025 * math.sqrt(8), rel=0.02)
+    assert draws["q2_unit"][:, :, AT_27].sum(axis=1).std() == pytest.approx(0.0025 * math.sqrt(8), rel=0.02)
     assert sigma["segments"] == pytest.approx([SHARES[f"seg{bit}"] for bit in range(model.BITS)], rel=0.02)
+
+
+def test_draws_at_the_ends_take_each_device_s_ratio():
+    draws = model.draw_devices(synthetic_coefficients(correlation=0.6), 40000, numpy.random.default_rng(4))
+    cold, hot = draw_sigmas(draws, 0), draw_sigmas(draws, -1)
+    assert cold["p2"] == pytest.approx(1.26 * 0.0029, rel=0.02) and hot["p2"] == pytest.approx(0.79 * 0.0029, rel=0.02)
+    assert cold["q1"] == pytest.approx(1.8 * 0.0025, rel=0.02) and hot["q3"] == pytest.approx(1.7 * 0.0025, rel=0.02)
+    assert cold["segments"][0] == pytest.approx(SHARES["seg0"], rel=0.02)
+    offset = math.hypot(DEVICE_SIGMAS["pair_offset_v"], 1.1 * DEVICE_SIGMAS["load_offset_v"])
+    assert cold["offset"] == pytest.approx(offset, rel=0.02)
+    assert numpy.corrcoef(draws["p1"][:, 0], draws["p1"][:, AT_27])[0, 1] == pytest.approx(0.6, abs=0.02)
+
+
+def test_draws_at_27_c_do_not_depend_on_the_other_temperatures():
+    # The parts at 27 C, and the sequencer's parts taken from them, stay as they were
+    held = model.draw_devices(synthetic_coefficients(), 500, numpy.random.default_rng(5), over_temperatures=False)
+    for correlation in (1.0, 0.3):
+        moving = model.draw_devices(synthetic_coefficients(correlation=correlation), 500, numpy.random.default_rng(5))
+        for name, values in held.items():
+            assert numpy.array_equal(values[..., AT_27], moving[name][..., AT_27]), name
+            assert numpy.all(values == values[..., :1]), name
+
+
+@pytest.mark.parametrize("damage", ["missing", "temperatures", "sigma", "asymmetric", "shape", "nan", "device"])
+def test_damaged_covariance_over_temperature_fails(damage):
+    coefficients = synthetic_coefficients()
+    section = coefficients["blocks"]["temperature"]
+    if damage == "missing":
+        del coefficients["blocks"]["temperature"]
+    elif damage == "temperatures":
+        section["temperatures_c"] = [-40.0, 25.0, 125.0]
+    elif damage == "sigma":
+        section["covariance"]["p2"][1][1] *= 4
+    elif damage == "asymmetric":
+        section["covariance"]["is"][0][1] *= -1
+    elif damage == "shape":
+        section["covariance"]["r1"] = section["covariance"]["r1"][:2]
+    elif damage == "nan":
+        section["covariance"]["rs"][2][2] = float("nan")
+    else:
+        del section["covariance"]["seg3"]
+    with pytest.raises(model.ModelError):
+        model.draw_devices(coefficients, 10, numpy.random.default_rng(1))
 
 
 def test_untrimmed_spread_of_one_device():
@@ -421,10 +612,186 @@ def test_untrimmed_spread_of_one_device():
     coefficients = synthetic_coefficients()
     coefficients["blocks"].update(blocks)
     coefficients["blocks"]["resistor_share"] = {name: 0.0 for name in SHARES}
-    result = model.evaluate(coefficients, samples=20000, seed=1, comparator_sigma_v=0.0)
+    coefficients["blocks"]["temperature"]["covariance"] = covariances(coefficients["blocks"])
+    result = model.evaluate(coefficients, samples=20000, seed=1, vtrim_sigma_v=0.0)
     mid = coefficients["levels"][model.MID_CODE][AT_27]
     expected = 300 * 0.0029 * 0.79 / mid
     assert result["untrimmed_3sigma_pct"] == pytest.approx(expected, rel=0.03)
+
+
+def test_tc_after_trim_of_a_part_with_a_known_curve():
+    # No mismatch; the nominal levels drift by 10 uV/C, so every part's box TC is 10e-6 x 165 over 165 C
+    coefficients = synthetic_coefficients()
+    for name in DEVICE_SIGMAS:
+        coefficients["blocks"][name] = 0.0
+    coefficients["blocks"]["resistor_share"] = {name: 0.0 for name in SHARES}
+    coefficients["blocks"]["temperature"]["covariance"] = covariances(coefficients["blocks"])
+    parts = {}
+    result = model.evaluate(coefficients, samples=50, seed=2, vtrim_sigma_v=0.0, parts=parts, ideal=True)
+    code = model.search(numpy.array(coefficients["levels"])[:, AT_27], model.THRESHOLD_V)[0]
+    level = coefficients["levels"][code][AT_27]
+    assert result["trimmed_tc_median_ppm"] == pytest.approx(1e-5 / level * 1e6, rel=1e-9)
+    assert result["trimmed_cold_mean_mv"] == pytest.approx(1e3 * (level - 67e-5 - 1.2), rel=1e-9)
+    assert result["trimmed_hot_mean_mv"] == pytest.approx(1e3 * (level + 98e-5 - 1.2), rel=1e-9)
+    assert numpy.all(parts["code"] == code)
+
+
+def test_ideal_trim_ignores_the_comparator_and_the_bench_trim_takes_it():
+    coefficients = synthetic_coefficients()
+    coefficients["comparator"].update(offset_mean_v=3.06e-3)
+    ideal = model.evaluate(coefficients, samples=2000, seed=3, vtrim_sigma_v=0.0, ideal=True)
+    shifted = model.evaluate(coefficients, samples=2000, seed=3, vtrim_sigma_v=0.0)
+    # A common offset of one step moves every part one code up
+    assert shifted["trimmed_3sigma_pct"] > 2 * ideal["trimmed_3sigma_pct"]
+
+
+# MAJORITY DECISION
+
+def majority_chance(offset_v, sigma_v, decisions):
+    """Chance that a majority of decisions says above, each decision with white noise; a tie counts half."""
+    p_one = 0.5 * (1 + math.erf(offset_v / sigma_v / math.sqrt(2)))
+    ones = numpy.arange(decisions + 1)
+    ways = numpy.array([math.comb(decisions, k) for k in ones], float)
+    chance = ways * p_one**ones * (1 - p_one) ** (decisions - ones)
+    return chance[ones > decisions / 2].sum() + 0.5 * chance[ones == decisions / 2].sum()
+
+
+@pytest.mark.parametrize("decisions", [32, 128])
+def test_majority_of_white_noise_acts_as_its_effective_sigma(decisions):
+    sigma = 0.5e-3
+    effective = model.majority_noise_v(0.0, sigma, 0.0, decisions)
+    assert effective == pytest.approx(sigma * math.sqrt(math.pi / 2 / decisions), rel=1e-12)
+
+    # The input that the majority decides above 84.13% of the time is one effective sigma
+    low, high = 0.0, sigma
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if majority_chance(middle, sigma, decisions) < 0.841345 else (low, middle)
+    assert low == pytest.approx(effective, rel=0.03)
+
+
+def test_majority_noise_keeps_the_window_s_noise_whole():
+    assert model.majority_noise_v(100e-6, 0.0, 0.0) == pytest.approx(100e-6, rel=1e-12)
+    # The sample noise and the comparator's add as powers before the majority
+    fresh = model.majority_noise_v(0.0, 300e-6, 400e-6, 128)
+    assert fresh == pytest.approx(500e-6 * math.sqrt(math.pi / 256), rel=1e-12)
+    assert model.majority_noise_v(100e-6, 300e-6, 400e-6, 128) == pytest.approx(math.hypot(100e-6, fresh), rel=1e-12)
+
+
+def test_window_bandwidth_and_decisions():
+    assert model.WINDOW_S == pytest.approx(512e-6, rel=1e-12)
+    assert model.WINDOW_BANDWIDTH_HZ == pytest.approx(976.5625, rel=1e-12)
+    assert model.MAJORITY_DECISIONS == 128
+
+
+# COMPARATOR
+
+def staircase(trip_v, steps=30):
+    levels = model.THRESHOLD_V - 0.75e-3 + 50e-6 * numpy.arange(steps)
+    return levels, (levels > trip_v).astype(int)
+
+
+@pytest.mark.parametrize("offset_v", [0.213e-3, -0.41e-3])
+def test_trip_point_lies_halfway_between_the_last_0_and_the_first_1(offset_v):
+    levels, decisions = staircase(model.THRESHOLD_V + offset_v)
+    trip = model.trip_point(levels, decisions)
+    assert abs(trip - (model.THRESHOLD_V + offset_v)) <= 25e-6
+    below = levels[levels < model.THRESHOLD_V + offset_v][-1]
+    assert trip == pytest.approx(below + 25e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("fault", ["never_1", "always_1", "falling", "toggles", "short", "not_binary", "level_order"])
+def test_trip_point_of_a_bad_staircase_fails(fault):
+    levels, decisions = staircase(model.THRESHOLD_V)
+    if fault == "never_1":
+        decisions[:] = 0
+    elif fault == "always_1":
+        decisions[:] = 1
+    elif fault == "falling":
+        decisions = 1 - decisions
+    elif fault == "toggles":
+        decisions[5] = 1
+    elif fault == "short":
+        decisions = decisions[:-1]
+    elif fault == "not_binary":
+        decisions[20] = 2
+    else:
+        levels = levels[::-1]
+    with pytest.raises(model.ModelError):
+        model.trip_point(levels, decisions)
+
+
+def test_decisions_are_read_from_each_copy_at_its_read_time():
+    times = numpy.linspace(0, 10e-6, 1001)
+    # Copy 0 turns high at 4.5 us, copy 1 at 7.5 us
+    outputs = numpy.column_stack([numpy.where(times > 4.5e-6, 1.8, 0.0), numpy.where(times > 7.5e-6, 1.8, 0.0)])
+    read = numpy.array([2e-6, 5e-6, 8e-6])
+    assert model.read_decisions(times, outputs, read, 1.8).tolist() == [[0, 0], [1, 0], [1, 1]]
+    with pytest.raises(model.ModelError):
+        model.read_decisions(times, outputs, numpy.array([2e-6, 11e-6]), 1.8)
+    outputs[:, 1] = 0.9
+    with pytest.raises(model.ModelError):
+        model.read_decisions(times, outputs, read, 1.8)
+
+
+def test_printed_values_are_read_once_each(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nt_period = 4.0000000000e-06\nfirst_read = 3.5876e-05\nsupply = 1.62\n")
+    assert model.printed_values(log, model.CMP_TIMES) == {"t_period": 4e-6, "first_read": 3.5876e-5, "supply": 1.62}
+    for text in ("t_period = 4e-6\nfirst_read = 3e-5\n", "t_period = 4e-6\nt_period = 4e-6\nfirst_read = 3e-5\n"
+                 "supply = 1.8\n", "t_period = four\nfirst_read = 3e-5\nsupply = 1.8\n",
+                 "t_period = nan\nfirst_read = 3e-5\nsupply = 1.8\n"):
+        log.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.printed_values(log, model.CMP_TIMES)
+
+
+def test_comparator_statistics_take_mean_and_spread():
+    offsets = [(1, [0.3e-3, -0.1e-3]), (0, [0.1e-3, 0.1e-3])]
+    stats = model.comparator_statistics(offsets, 50e-6)
+    assert stats["offset_mean_v"] == pytest.approx(0.1e-3, rel=1e-12)
+    assert stats["offset_sigma_v"] == pytest.approx(math.sqrt(0.08e-6 / 3), rel=1e-9)
+    assert stats["samples"] == 4 and stats["noise_vrms"] == 50e-6
+
+
+def test_noise_bench_runs_on_the_run_s_cells():
+    text = ("SAMREF trim comparator noise\n.include ../spice/samref_cmp.spice\n.include cmp_drive.spice\n"
+            "vsup vdd 0 {vdd}\n.end\n")
+    deck = model.cmp_noise_deck(text, pathlib.Path("/run/header.spice"), pathlib.Path("/run/cells.spice"))
+    lines = deck.splitlines()
+    assert lines[0] == "SAMREF trim comparator noise"
+    assert "samref_cmp.spice" not in deck
+    assert f".include {ROOT / 'benches' / 'cmp_drive.spice'}" in lines
+    assert lines.index(".include /run/header.spice") < lines.index(".temp 27") < lines.index("vsup vdd 0 {vdd}")
+    with pytest.raises(model.ModelError):
+        model.cmp_noise_deck("", pathlib.Path("/h"), pathlib.Path("/n"))
+
+
+# TRIM INPUTS
+
+@pytest.mark.parametrize("damage", ["no_comparator", "cmp_nan", "cmp_negative", "no_window", "no_covariance"])
+def test_missing_trim_inputs_fail(damage):
+    coefficients = synthetic_coefficients()
+    if damage == "no_comparator":
+        del coefficients["comparator"]
+    elif damage == "cmp_nan":
+        coefficients["comparator"]["offset_mean_v"] = float("nan")
+    elif damage == "cmp_negative":
+        coefficients["comparator"]["offset_sigma_v"] = -1e-4
+    elif damage == "no_window":
+        del coefficients["noise"]["window_vrms"]
+    else:
+        del coefficients["blocks"]["temperature"]["covariance"]["p1"]
+    with pytest.raises(model.ModelError):
+        model.check_trim_inputs(coefficients)
+
+
+def test_percentiles_of_a_known_spread():
+    tc = numpy.arange(1.0, 101.0)
+    figures = model.percentile_figures(tc, limit=35.0)
+    assert figures["median"] == 50.5 and figures["above_pct"] == 65.0
+    assert figures["p99"] == pytest.approx(99.01, rel=1e-12)
+    assert figures["p99_87"] == pytest.approx(99.8713, rel=1e-12)
 
 
 # FIGURES
@@ -438,10 +805,13 @@ def test_step_figures_pick_the_smallest_and_largest_step(order):
     levels = numpy.array(coefficients["levels"])
     levels[:, AT_27] = 1.15 + numpy.concatenate([[0.0], numpy.cumsum(steps)])
     coefficients["levels"] = levels.tolist()
-    coefficients["noise"].update(band_01_10hz_vrms=89e-6, band_10hz_100khz_vrms=420e-6, decision_vrms=136e-6)
-    coefficients["blocks"]["pair_offset_v"] = 0.46e-3
+    coefficients["noise"].update(band_01_10hz_vrms=89e-6, band_10hz_100khz_vrms=420e-6, window_vrms=130e-6,
+                                 sample_vrms=400e-6)
+    coefficients["comparator"].update(offset_mean_v=20e-6, offset_sigma_v=0.13e-3, noise_vrms=0.3e-3)
     result = {"untrimmed_3sigma_pct": 1.5, "trimmed_3sigma_pct": 0.23, "trimmed_tc_ppm": 53.0,
-              "trimmed_tc_median_ppm": 27.0, "codes_at_ends": 0}
+              "trimmed_tc_median_ppm": 27.0, "trimmed_tc_p99_ppm": 45.0, "trimmed_tc_above_35_pct": 20.0,
+              "trimmed_cold_mean_mv": -4.0, "trimmed_cold_3sigma_pct": 0.45, "trimmed_hot_mean_mv": -4.5,
+              "trimmed_hot_3sigma_pct": 0.7, "codes_at_ends": 0}
     figures = dict(model.figures(coefficients, result, 0.2))
     assert figures["step_min_pct"] == pytest.approx(100 * 2.9e-3 / 1.2, rel=1e-9)
     assert figures["step_max_pct"] == pytest.approx(100 * 3.3e-3 / 1.2, rel=1e-9)
@@ -453,6 +823,12 @@ def test_step_figures_pick_the_smallest_and_largest_step(order):
     assert figures["offset_gain"] == pytest.approx(-10.0, rel=1e-9)
     assert figures["pair_offset_mv"] == pytest.approx(0.46, rel=1e-9)
     assert figures["noise_01_10hz_uvrms"] == pytest.approx(89.0, rel=1e-9)
+    assert figures["cmp_offset_sigma_mv"] == pytest.approx(0.13, rel=1e-9)
+    assert figures["cmp_offset_mean_mv"] == pytest.approx(0.02, rel=1e-9)
+    assert figures["decision_noise_uvrms"] == pytest.approx(
+        1e6 * math.hypot(130e-6, 500e-6 * math.sqrt(math.pi / 256)), rel=1e-9)
+    assert figures["p2_ratio_m40"] == pytest.approx(1.26, rel=1e-9)
+    assert figures["is_ratio_125"] == pytest.approx(1.7, rel=1e-9)
 
 
 # NOISE AND SETTLING

@@ -17,7 +17,7 @@ for clock_mhz in 4 1; do
   vvp -n "$work/bench.vvp" +parts="$parts" +clock_mhz="$clock_mhz" > "$log" || { cat "$log" >&2; exit 1; }
   failures="$(grep -oE "^failures = [0-9]+$" "$log" | grep -oE "[0-9]+$")" \
       || { cat "$log" >&2; echo "no failure count at $clock_mhz MHz" >&2; exit 1; }
-  grep -v "^failures = " "$log" | sed "s/^done_clocks_max = /done_clocks_max_${clock_mhz}mhz = /"
+  grep -v -e "^failures = " -e "\$finish called" "$log" | sed "s/^done_clocks_max = /done_clocks_max_${clock_mhz}mhz = /"
   total=$((total + failures))
 done
 echo "failures = $total"

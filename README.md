@@ -3,8 +3,11 @@
 SAMREF is a trimmed 1.2 V bandgap voltage reference for the ADC and brown-out
 comparators of a SKY130 microcontroller. It runs from 1.62 to 1.98 V over -40 to
 125 C, draws about 9.4 uA at 1.8 V and 27 C, and is trimmed once at 27 C through
-five pins, TRIM[4:0] (10000 is mid code), whose code a trim-search sequencer
-in SystemVerilog finds with a binary search on a comparator. EN, active high,
+five pins, TRIM[4:0] (10000 is mid code). The code is found at test by a
+self-trim: an auto-zeroed transistor comparator inside the IP compares VREF
+with VTRIM, a level that the test equipment drives, and a trim-search
+sequencer in SystemVerilog clocks it and runs a binary search on a majority
+of its decisions. EN, active high,
 powers it down: with EN low it draws under a nanoampere at tt and holds VREF at
 VSS. It is designed at transistor level on the sky130A kit in hand-written
 SPICE. Every leaf block is drawn by the project's own gdstk scripts, and
@@ -31,6 +34,11 @@ only the wiring between the leaves is an estimate. The drawn core takes
   N0 conducts; a load clamp holds N0 to twice the load's current density, a
   collapse clamp holds OUT within a threshold of VG, a supply-drop reset holds
   the core off until the supply is back, and EN low turns every branch off.
+
+  Trim comparator (samref_cmp): VREF and VTRIM through switched MIM input
+  capacitors into two auto-zeroed preamps, a StrongARM latch and an SR latch
+  on CMP_OUT; CMP_ON, CMP_AZ, CMP_REF and CMP_LATCH come from the sequencer
+  (rtl/samref_seq.sv), which sets TRIM[4:0] during the self-trim.
 ```
 
 VREF is the bandgap node VBG itself. The shunt Rs, about 39 times R2, loads VBG
@@ -52,6 +60,7 @@ common-centroid array with a dummy at each end of its two rows.
 | samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2 with their segment copies, Rs, and Cc over Rs (typed out by spice/samref_res.py) |
 | samref_trim | spice/samref_trim.spice | the fifteen trim switches: five for R2 and five for each drain copy |
 | samref_startup | spice/samref_startup.spice | start-up, clamps, supply-drop reset, power-down |
+| samref_cmp | spice/samref_cmp.spice | trim comparator: input switches and capacitors, two auto-zeroed preamps, latch, bias |
 | samref_wires | spice/samref_wires.spice | estimated wire loads between the leaves |
 | samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only |
 
@@ -155,9 +164,9 @@ judged at 27 C at each corner.
 | 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.231 | 0.230 | 0.232 | | model |
 | box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **55.6, missed** | 55.5 | 55.1 | | model |
 | VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 423 | 83.8; 419 | 94.1; 417 | | model (.noise of the whole circuit) |
-| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 50 parts from the model, 4 and 1 MHz) |
-| sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.98, 0.210, 198.35, 0.107; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; one 250 ns clock) |
-| sequencer clocks from reset release to done; cell area (um2) | | 10631; 2347 | | | | logic (seq_bench, slowest of 50 parts; seq_flow) |
+| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 126 parts near the threshold at every code with a noisy, latched comparator, 4 and 1 MHz) |
+| sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.71, 0.108, 198.35, 0.113; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; slow the worse of ss at 100 C and at -40 C; one 250 ns clock) |
+| sequencer clocks from reset release to done; cell area (um2) | | 10760; 2556 | | | | logic (seq_bench; seq_flow) |
 
 The drawn leaves, each from `signoff run` on its own configuration (DRC in
 Magic and KLayout, LVS in netgen, the rows simulated on the extracted leaf,
@@ -218,6 +227,16 @@ supply_step bench steps the supply to 1.62 V, the bottom of its range, and holds
 fire there. The enable bench takes EN low for 100 us and back high (10 ns
 edges through 1 kOhm), and gives the power-down current, VREF with EN low,
 and the start from EN.
+
+The self-trim bench (benches/selftrim.sp) runs the whole circuit, the trim
+comparator with it, and the sequencer's RTL in Icarus through ngspice's
+d_cosim (wrapped by benches/samref_seq_cosim.sv, which makes the 4 MHz
+clock), from the supply ramp to DONE at 27 C, with VTRIM at 1.20155 V through
+1 kOhm. It prints the code found, VREF's error from 1.200 V after DONE, and
+the margin of the settle wait, read from VREF at the comparator's latch
+instants. A run takes about 12 minutes, so CI holds it at tt and on the
+fixed-seed mismatch samples of its row at tt; `make selftrim` runs it at the three corners and
+writes doc/selftrim.rst.
 
 `make trim-mc` runs the trim bench with 300 mismatch samples at tt and 40 at
 slow_cold, both at 27 C, and records the span and steps of every sample in
