@@ -370,7 +370,29 @@ VTRIM must be 1.20155 V, half a mean step (0.2586%) above 1.200 V, within
 0.2 mV rms, during the self-trim. That tolerance is the stated input of the
 error model; the test equipment must meet it at the pin.
 
-{cmp_table}
+==============================================  ===========  ===========  ===========  ====================
+Figure (samref_cmp, extracted)                  tt           slow_cold    fast_hot     Limit (project row)
+==============================================  ===========  ===========  ===========  ====================
+residual offset, no mismatch (mV)               -0.0125      0.0125       0.0375       -0.05 to 0.05
+residual offset, 30 mismatch samples (mV)       -0.21 to                                -0.3 to 0.3, every
+                                                0.16, sigma                             sample
+                                                0.093
+noise of one decision (uVrms, .noise estimate)  236          198          296          at most 400
+kick on VREF at the latch edge (uV)             6            5            12           -30 to 30
+supply current, CMP_ON high (uA)                4.70         2.95         6.57         at most 8
+supply current, CMP_ON low (nA)                 0.108                                  at most 0.5 at tt
+input capacitance while comparing (fF)          266          303          231
+preamp 2's release after CMP_AZ falls (ns)      384          607          295
+area (um2)                                      9412.6
+==============================================  ===========  ===========  ===========  ====================
+
+Source: ``signoff run`` of signoff/samref_cmp.toml (layout). The offsets are
+trip points of a staircase on VREF in 25 uV steps, one step a period at
+4 MHz, so they are resolved to 12.5 uV. The second preamp must let go before
+the plates move, 750 ns after CMP_AZ falls at 4 MHz; at slow_cold that
+leaves 143 ns, and four times as much at 1 MHz. The noise is an estimate from
+.noise of the preamps in their compare configuration plus the kT/C of the
+input capacitors; the transient benches are silent.
 
 The self-trim bench (benches/selftrim.sp) runs the whole circuit with the
 comparator and the sequencer's RTL from the supply ramp to DONE, at 27 C,
@@ -382,27 +404,40 @@ search takes 10,760 clocks from the release of RST_N, 2.69 ms at 4 MHz.
 Accuracy after trim
 -------------------
 
-The error model draws 10,000 parts with their device errors from mismatch
-runs of the blocks, carries them to VREF with sensitivities from perturbation
-runs of the whole circuit, and trims each part with the sequencer's search
-(doc/model.rst). The comparator's threshold error is a stated input of
-0.2 mV rms, and VREF's noise within the 977 Hz decision bandwidth,
-138 uVrms at tt, is drawn on each decision.
+The error model draws 10,000 parts with their device errors at -40, 27 and
+125 C from mismatch runs of the blocks, carries them to VREF with
+sensitivities from perturbation runs of the whole circuit, and trims each part
+with the sequencer's search at 27 C (doc/model.rst). The comparator's residual
+offset (mean and sigma of 40 copies) and its noise come from its own benches
+at the corner. Each bit is decided by a majority of 128 decisions, each of
+which sees VREF's noise above 977 Hz and the comparator's noise, while VREF's
+noise below 977 Hz is common to the window. VTRIM's error of 0.2 mV rms is the
+one stated input, which the test equipment must meet; about 0.43 mV rms would
+use up the whole 0.25%.
 
-===========================================  =====  =========  ========  =====
-Figure (model, 27 C)                         tt     slow_cold  fast_hot  Limit
-===========================================  =====  =========  ========  =====
-untrimmed 3 sigma (%)                        1.588  1.595      1.578     2
-trimmed 3 sigma, RMS error from 1.200 V (%)  0.231  0.230      0.232     0.25
-box TC after trim, 99.87% of parts (ppm/C)   55.6   55.5       55.1      35
-===========================================  =====  =========  ========  =====
+{model_table}
 
-At tt the model gives 0.231% with the comparator's error; the breakdown of
-that figure by error (doc/model.rst) was made before the leaves were drawn.
-The model's untrimmed spread is 0.98 of the transistors' (1.62% in the
-mismatch run). The TC after trim misses the stretch limit: the OTA offset is a
-constant error that the trim takes out with a PTAT step, which leaves a slope
-(design notes, "The trimmed TC misses its stretch row").
+At tt the trimmed figure builds up as 0.2227% with an ideal decision, 0.2257%
+with the decision noise, 0.2259% with the comparator's offset and 0.2312%
+with VTRIM's error (model bench, comparator from its schematic). The TC after
+trim misses the stretch limit: the OTA offset is a constant error that the
+trim takes out with a PTAT step, which leaves a slope (design notes, "The
+trimmed TC misses its stretch row"). 1,300 transistor samples, trimmed at tt
+with an ideal decision and swept over temperature at their codes
+(``make trim-tc``, doc/trim_tc.rst), give a TC of 30.6 ppm/C at the median,
+58.5 at the 99th and 63.7 at the 99.87th percentile, with 31.5% of parts
+above 35 ppm/C, and a trimmed spread of 0.2225%.
+
+The inaccuracy after trim over temperature, from the same 1,300 transistor
+samples at tt:
+
+===========  ====================  ======================
+Temperature  Mean error of VREF    3 sigma about 1.200 V
+===========  ====================  ======================
+-40 C        -4.10 mV              0.450%
+27 C                               0.2225%
+125 C        -4.78 mV              0.700%
+===========  ====================  ======================
 
 .. image:: plot_model.png
 

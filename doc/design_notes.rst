@@ -981,7 +981,7 @@ Fix
   centres are snapped to it.
 
 47. Cc over Rs: a met3 riser too close to the bottom plate
------------------------------------------------------------
+----------------------------------------------------------
 
 What failed
   With Cc moved over Rs (note 49), the tb0 riser in met3 lay 0.56 um from
@@ -1031,7 +1031,7 @@ Fix
   a tighter start-up (its drawer estimates 5 to 10% there).
 
 50. The return from a deep dip at slow_cold missed its 20 us once the start-up was drawn
----------------------------------------------------------------------------------------
+----------------------------------------------------------------------------------------
 
 What failed
   With every leaf extracted, VREF came back within 1% up to 22.3 us after
@@ -1133,7 +1133,7 @@ Fix
   period late, still passes.
 
 54. A sequencer that moved the comparator's plates before its auto-zero opened still trimmed
--------------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------------------
 
 What failed
   The first slip planted for the comparator's phases, the plates moved from
@@ -1154,3 +1154,151 @@ Fix
   None in the design, which is right as it stands. The planted slip is a
   latch placed in the auto-zero phase (k = 2 and 3 for 13 and 14), which
   leaves the self-trim at tt on code 20, 1.14% high.
+
+55. The comparator's preamp outputs sat at 0.72 V
+-------------------------------------------------
+
+What failed
+  In the first cut of samref_cmp the preamp outputs sat at 0.72 V at tt, too
+  low for the next stage at slow_cold.
+
+Cause
+  Standard-threshold PMOS loads at L = 4 need a VSG near 1.1 V.
+
+Fix
+  lvt loads: the outputs sit at 1.15 V at tt, 0.82 V at slow_cold and 1.53 V
+  at fast_hot (cmp bench, schematic).
+
+56. The comparator's off current was 2.1 nA
+-------------------------------------------
+
+What failed
+  With CMP_ON low the comparator drew 2.1 nA at tt, against the half
+  nanoampere that the power-down budget leaves it.
+
+Cause
+  Each minimum-length PMOS of its logic leaked about 0.24 nA.
+
+Fix
+  The logic at L = 0.5 and the switches at L = 0.35: 0.108 nA at tt
+  (extracted).
+
+57. The latch's decision came out either way with 20 to 50 mV on its inputs
+---------------------------------------------------------------------------
+
+What failed
+  In the cmp bench the StrongARM latch decided against inputs of 20 to
+  50 mV, and about 7 mV of hysteresis followed the state held.
+
+Cause
+  With ngspice's default trtol the solver stepped across the latch's clock
+  edge. The hysteresis came from the NAND SR latch, whose inputs loaded OA
+  and OB differently with the state it held.
+
+Fix
+  ``.option trtol=1`` in every deck with the comparator (XSPICE sets it too
+  in the self-trim bench), a weak latch tail, and equal inverters on OA and
+  OB ahead of a NOR SR latch.
+
+58. The second preamp followed its release step at slow_cold
+------------------------------------------------------------
+
+What failed
+  Extracted at slow_cold, preamp 2 followed the step of its own release
+  instead of storing it.
+
+Cause
+  Its outputs sit at 0.82 V at slow_cold, where a PMOS switch alone barely
+  conducts.
+
+Fix
+  Transmission gates for every auto-zero switch.
+
+59. The drawn comparator decided 1 over the whole staircase
+-----------------------------------------------------------
+
+What failed
+  The extracted comparator decided 1 at every step of the +-0.5 mV
+  staircase at every corner, while its schematic tripped at 12.5 uV.
+  Extracted, an earlier drawing had also kicked VREF by 3.5 mV when REF
+  fell (still 100 uV at the latch), with REFD on a track beside AP.
+
+Cause
+  The floating preamp gates coupled unequally to the auto-zero switch lines:
+  G1P and G1N saw 1.22 and 0.88 fF to AZS and 0.70 and 1.21 fF to AZSN, G2P
+  and G2N 1.05 and 0.68 fF to AZ2. The switches open early in their slow
+  ramps, so the rest of each ramp was stored as a difference between the
+  gates, 4 to 5 mV at stage 1. The drawer packed tracks first-fit with an
+  ABBA device order, so the P and N nets had different neighbours. On a
+  copy of the extracted netlist with each pair's coupling to every switching
+  net set to the pair's mean, the trip point came back to -0.225 mV at tt
+  (cmp bench).
+
+Fix
+  Each preamp is drawn mirror-symmetric about the gap between its auto-zero
+  switches. The preamp nets run in a band with VSS shield tracks on both
+  sides, the switching lines below or above it, and their risers outside it.
+  The input capacitors are interleaved so that their row reads the same
+  mirrored. The P/N difference to every switching line is now at most
+  0.012 fF on G1 and 0.008 fF on G2. A drawing that balanced the switch
+  lines but let O2's tracks pass preamp 1 still gave +0.09 to +0.21 mV, so
+  each preamp's outputs and tail are kept symmetric too.
+
+60. Preamp 2 let go before preamp 1 had settled
+-----------------------------------------------
+
+What failed
+  With the couplings balanced (note 59), the copy of the extracted netlist
+  still tripped at -0.225 mV at tt.
+
+Cause
+  Preamp 1's output settles on a time constant near 130 ns after its
+  release, and preamp 2 let go about 190 ns after CMP_AZ fell, before it had
+  stored all of preamp 1's release step.
+
+Fix
+  The sequencer moves the plates to VREF at k = 7, three clocks (750 ns at
+  4 MHz) after CMP_AZ falls, instead of one, and preamp 2's release delay is
+  2.5 times longer (its timing capacitor from 4 to 10 um2). On the same copy
+  this gave -0.05 mV. Drawn and extracted, preamp 2 lets go 384, 607 and
+  295 ns after CMP_AZ falls at tt, slow_cold and fast_hot, and the offset is
+  -0.0125, 0.0125 and 0.0375 mV (signoff run of samref_cmp). The compare
+  phase is 1.5 us at 4 MHz; the kick at the latch is 5 to 12 uV.
+
+61. The model's trimmed TC was optimistic
+-----------------------------------------
+
+What failed
+  The model gave a trimmed TC of 27.6, 46.6 and 53.6 ppm/C at the median,
+  the 99th and the 99.87th percentile, with 14.3% of parts above 35 ppm/C,
+  against 29.9, 57.8, 65.5 and 29.1% for 1,300 transistor parts.
+
+Cause
+  Each device's error was held at its 27 C value. The pnp's ln IS error grows
+  at both ends (1.65 and 1.49 times at -40 and 125 C at tt, correlation 0.74
+  and 0.56 with 27 C), because the kit's card puts one draw on both IS and
+  XTI and another on BF, and the mirror's follows its gm/ID (1.26 and 0.79
+  times).
+
+Fix
+  The block decks run at 27, -40 and 125 C in one session at the core's
+  operating point for each temperature, and the model draws each device's
+  error along its covariance over temperature, on the parabola through the
+  three. At tt it gives 30.5, 59.2 and 69.4 ppm/C and 30.6% with an ideal
+  decision, against 30.6, 58.5, 63.7 and 31.5% on 1,300 transistor samples
+  (``make trim-tc``, doc/trim_tc.rst).
+
+62. A deck rerun by hand drew other parts than signoff's run of it
+------------------------------------------------------------------
+
+What failed
+  A trim deck rerun by hand with the seed of a sample found code 16, where
+  signoff's run of the same sample had found code 12.
+
+Cause
+  Without signoff's .spiceinit (ngbehavior=hsa) ngspice draws other
+  mismatch values from the same seed.
+
+Fix
+  Reruns by hand use HOME set to the run's spice/ folder, which holds that
+  .spiceinit.

@@ -423,9 +423,23 @@ errors.
    * - 2. The trimmed spread rests on a comparator that the IP does not
        contain.
      - serious
-     - Not built yet: a transistor-level comparator with its offset taken
-       out, and the model taking its residual from the comparator's bench.
-     - Nothing yet.
+     - samref_cmp, a transistor comparator inside the IP: input offset
+       storage on MIM capacitors with two auto-zeroed preamps released one
+       after the other, a StrongARM latch and an SR latch, clocked by the
+       sequencer (CMP_AZ, CMP_REF, CMP_LATCH, CMP_ON). It is drawn with each
+       preamp mirror-symmetric, since the first drawing's unequal coupling
+       stored more than 0.5 mV (design notes, "The drawn comparator decided
+       1 over the whole staircase"). The model takes its residual offset
+       (mean and sigma of 40 copies) and its noise from its own benches at
+       the corner; VTRIM's error (0.2 mV rms) is the one stated input, given
+       in the datasheet. The self-trim bench runs the core, the comparator
+       and the sequencer's RTL from the supply ramp to DONE.
+     - samref_cmp's rows (offset -0.0125 to 0.0375 mV, 30 samples within
+       -0.21 to 0.16 mV, signoff run of samref_cmp); trimmed_3sigma with the
+       comparator from its bench; selftrim_error at tt and on three
+       mismatch samples, and at slow_cold and fast_hot in ``make selftrim``;
+       the planted fault tests/faults/cmp_latch_in_auto_zero.patch, caught
+       by selftrim_error (code 20, 1.14%, on a scratch copy).
    * - 3. LVS does not compare resistor bodies, so a unit moved from R1 to
        R2 could pass it once samref_res is drawn.
      - serious, for drawing samref_res
@@ -587,9 +601,15 @@ errors.
      - .ci/run on a clean clone with an empty HOME.
    * - 18. The model's trimmed TC is optimistic.
      - minor
-     - Not built yet: block benches at -40 and 125 C and per-temperature
-       device errors in the model.
-     - Nothing yet (trimmed_tc is a stretch row).
+     - The block benches run at -40, 27 and 125 C on the same parts, and the
+       model draws each device's error along its covariance over temperature
+       (design notes, "The model's trimmed TC was optimistic"). With an ideal
+       decision the model gives 30.5, 59.2 and 69.4 ppm/C at the median, 99th
+       and 99.87th percentile at tt, 30.6% of parts above 35 ppm/C.
+     - ``make trim-tc`` (doc/trim_tc.rst): 1,300 transistor samples trimmed
+       at tt give 30.6, 58.5 and 63.7 ppm/C and 31.5%; trimmed_tc (stretch,
+       68.1 to 69.3 ppm/C at 99.87% over the corners, listed in
+       signoff/pending).
    * - 19. The MSB carry step is too large in some parts.
      - minor
      - R2's MSB units 0.02 um and the copy MSB units 0.165 um shorter than

@@ -15,7 +15,7 @@ equipment drives.
 
 The model bench runs all of this once per corner as one command,
 ``python3 -m samref.model``, on the decks that the sign-off provides (every
-leaf extracted, the comparator from its schematic until it is drawn).
+leaf extracted, the comparator among them).
 
 Equations
 ---------

@@ -12,8 +12,8 @@ powers it down: with EN low it draws under a nanoampere at tt and holds VREF at
 VSS. It is designed at transistor level on the sky130A kit in hand-written
 SPICE. Every leaf block is drawn by the project's own gdstk scripts, and
 every whole-circuit bench simulates the leaves extracted from their layouts;
-only the wiring between the leaves is an estimate. The drawn core takes
-27,999 um2.
+only the wiring between the leaves is an estimate. The drawn leaves take
+37,412 um2, the trim comparator 9,413 of it.
 
 ## Block diagram
 
@@ -91,6 +91,10 @@ and one script a leaf the rest):
   and switch k is exactly 2^(4-k) fingers.
 - samref_startup: six rows of devices round three routing channels, with
   the reset's 22 um MIM over the lower rows.
+- samref_cmp: three rows of devices round routing channels, each preamp
+  drawn mirror-symmetric about the gap between its auto-zero switches, its
+  nets in a band between VSS shields with the switching lines outside it,
+  and the six MIM units interleaved in one row.
 
 Every leaf carries its own p-taps (VSS) and n-well ties, and labels its ports
 on metal. `make views` writes the PNG views below from the GDS
@@ -107,6 +111,10 @@ counts their units and body area against the schematic.
 | samref_bias | samref_trim | samref_startup | samref_res |
 |---|---|---|---|
 | ![bias](doc/layout_samref_bias.png) | ![trim](doc/layout_samref_trim.png) | ![startup](doc/layout_samref_startup.png) | ![res](doc/layout_samref_res.png) |
+
+| samref_cmp |
+|---|
+| ![cmp](doc/layout_samref_cmp.png) |
 
 ## Results
 
@@ -186,7 +194,8 @@ GDS.
 | samref_res | R2 over R1 at code 16 | 9.78 to 9.83 | 9.8046 | 9.8061 | 9.8017 | 0 | 3.9 (4) | 12,466.0 |
 | samref_trim | LSB switch against its segment (%) | at most 5 | 3.58 | 3.53 | 4.05 | | | 823.9 |
 | samref_startup | idle current, core nodes held (uA) | at most 0.3 | 0.150 | 0.081 | 0.246 | | | 2,075.7 |
-| total | | aim at most 30,000 | | | | | | 27,999.0 |
+| samref_cmp | residual offset after auto-zero (mV); 30 mismatch samples at tt | -0.05 to 0.05; -0.3 to 0.3 | -0.0125; -0.21 to 0.16 | 0.0125 | 0.0375 | | | 9,412.6 |
+| total | | | | | | | | 37,411.6 |
 
 The mirror's outputs are identical units and the extraction holds
 capacitance only, so its spread row can see no error of the drawing: it is 0
@@ -199,7 +208,13 @@ supply-drop reset fires in a dip to 0 V (the reset node at 1.01 V at least)
 and clears once the supply is back (at most 7.7 uV 20 us after the return),
 in the startup_reset bench of its own configuration, and its two planted slips, the
 sense copy's gate and the reset's release gate on VSS, are caught by its
-rows. The leaves are not yet placed and wired in one top cell; samref_wires
+rows. samref_cmp also holds its noise (236, 198 and 296 uVrms a decision,
+an estimate from .noise), its kick on VREF at the latch (at most 12 uV) and
+its supply current (at most 6.57 uA on, 0.108 nA off at tt). The leaves take
+37,412 um2, over the 30,000 um2 that the core alone was aimed at, because the
+comparator had to be drawn mirror-symmetric (design notes, "The drawn
+comparator decided 1 over the whole staircase"). The leaves are not yet
+placed and wired in one top cell; samref_wires
 holds an estimate of that wiring.
 
 The TC null: `make tcnull` (samref/tcnull.py) sweeps R2's tuning piece and
@@ -248,7 +263,7 @@ What is not met stands in signoff/pending, which `make check` prints: the
 return from the deepest supply dips at slow_cold (21.7 us against 20 us,
 since the start-up was drawn; design notes, "The return from a deep dip at
 slow_cold missed its 20 us once the start-up was drawn"), so samref ends
-SIGNOFF OPEN; the VREF peak over the dip sweep at the crossings ss_cold_high and ff_cold_high_passives_high and the return at ss_cold_low_passives_low (outside CI); and the stretch row trimmed_tc, which gates nothing.
+SIGNOFF OPEN; the VREF peak over the dip sweep at the crossings ss_cold_high and ff_cold_high_passives_high and the return at ss_cold_low_passives_low (outside CI); and the stretch row trimmed_tc, which gates nothing (68.1 to 69.3 ppm/C in the model, 63.7 ppm/C at 99.87% of 1,300 transistor samples in `make trim-tc`).
 
 ## Commands
 
@@ -262,7 +277,8 @@ Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
 `make check`, which draws the layouts before it runs the nine
 configurations. Other targets: `make layout`, `make views`, `make corners`,
-`make crossings` (doc/crossings.rst), `make mc`, `make model`, `make seqparts`
+`make crossings` (doc/crossings.rst), `make selftrim` (doc/selftrim.rst),
+`make trim-tc` (doc/trim_tc.rst), `make mc`, `make model`, `make seqparts`
 (the sequencer bench's parts, from the model's coefficients at tt),
 `make seq`, `make seq-flow`, `make plots` (the datasheet's plots),
 `make tcnull`, `make budget`, `make budget-check`, `make gmid` (the gm/ID
@@ -272,7 +288,9 @@ tables in samref/data).
 
 - `signoff`, the project's sign-off. Only its last line SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45, and the sky130A kit under `$PDK_ROOT`.
+- ngspice 45 with its XSPICE co-simulation of Icarus (d_cosim with the ivlng
+  library), which the self-trim bench uses, and the sky130A kit under
+  `$PDK_ROOT`.
 - Magic, netgen and KLayout, which `signoff run` calls for DRC, LVS and
   extraction of the drawn blocks.
 - Icarus Verilog (the sequencer's benches), and Yosys and OpenROAD with
@@ -286,28 +304,34 @@ tables in samref/data).
 
 - spice/: one leaf block a file, and the two parents.
 - benches/: ngspice decks, one per bench (vref, startup, supply,
-  supply_step, enable, tc, psrr, loop, trim, latch, op, and pnp, pair,
-  mirror, load, bias, res, trim_switch, startup_idle and startup_reset for
-  the drawn leaves, the last two sharing the core levels of
-  benches/startup_core.spice); benches/samref_loop.spice is typed out by
+  supply_step, enable, tc, psrr, loop, trim, latch, selftrim, op, and pnp,
+  pair, mirror, load, bias, res, trim_switch, startup_idle, startup_reset,
+  cmp and cmp_noise for the drawn leaves, the start-up's two sharing the core
+  levels of benches/startup_core.spice and the comparator's its phases in
+  benches/cmp_drive.spice); pin_driver.spice, trim_pins.spice and
+  test_pins.spice drive the pins; samref_seq_cosim.sv wraps the sequencer for
+  the self-trim bench; benches/samref_loop.spice is typed out by
   `python3 -m samref.loopcut`, and benches/supply_dips.spice, the dip
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
   core decks; benches/crossings.toml holds the crossings of the
-  specification's ranges.
+  specification's ranges, and benches/trim_tc.toml and trim_tc.sp the
+  transistor trim of `make trim-tc`.
 - layout/: the layout scripts (samref_layout.py and one a leaf), the
   centroid script and the view script.
 - rtl/: the trim-search sequencer and its synchroniser, with the Icarus
   benches in rtl/tb/; flow/: the stock-flow script and its constraints.
 - samref/: the figures' measurements, the flow's slack check
-  (samref/slack.py), the trim mismatch report (samref/trimmc.py), the gm/ID
+  (samref/slack.py), the trim mismatch report (samref/trimmc.py), the
+  transistor trim's TC report (samref/trimtc.py), the gm/ID
   table generator, the error budget (doc/budget.rst), the error model
   (doc/model.rst) and the sequencer bench's part tables, the TC null sweep,
-  the crossings report and the plots.
+  the crossings and self-trim reports (samref/crossings.py) and the plots.
 - signoff/: samref.toml and one configuration for each drawn block, the
   copies of the locked limits, and pending.
 - tests/: pytest; own inputs in tests/cases, planted faults in tests/faults.
 - doc/: datasheet.rst, design_review.rst (the review table), design_notes.rst
   (design failures, causes and fixes), budget.rst, model.rst, crossings.rst,
-  trim_mc.rst (typed out by `make trim-mc`),
+  trim_mc.rst (typed out by `make trim-mc`), selftrim.rst (by
+  `make selftrim`), trim_tc.rst (by `make trim-tc`),
   the plots and the layout views.
