@@ -399,7 +399,23 @@ comparator and the sequencer's RTL from the supply ramp to DONE, at 27 C,
 with VTRIM at 1.20155 V through 1 kOhm and the sequencer clocked at 4 MHz. The
 search takes 10,760 clocks from the release of RST_N, 2.69 ms at 4 MHz.
 
-{selftrim_table}
+=============================================  ========  =========  ========  ====================
+Figure (self-trim bench, 27 C)                 tt        slow_cold  fast_hot  Limit (project row)
+=============================================  ========  =========  ========  ====================
+code found                                     16        16         15
+VREF's error from 1.200 V after DONE (%)       0.103     0.086      -0.120    -0.16 to 0.16
+settle margin of the code change (us)          12        12         12        at least 0
+DONE after the release of RST_N (us)           2690      2690       2690
+=============================================  ========  =========  ========  ====================
+
+Source: ``make selftrim`` (doc/selftrim.rst), every leaf extracted, the
+comparator with it. The error window is half a mean step (0.129%) plus the
+comparator's residual offset at 3 sigma. VREF is read at each latch instant;
+after every code change it stays within 0.3 mV of its level in the window
+from the second decision on, four decisions before the first one counted.
+In CI the bench also runs three fixed-seed mismatch samples at tt (seeds 1 to
+3, core and comparator): they trim to codes 12, 15 and 17 with errors of
+-0.115, -0.122 and -0.002%, each within the row.
 
 Accuracy after trim
 -------------------
@@ -415,11 +431,28 @@ noise below 977 Hz is common to the window. VTRIM's error of 0.2 mV rms is the
 one stated input, which the test equipment must meet; about 0.43 mV rms would
 use up the whole 0.25%.
 
-{model_table}
+===============================================  ======  =========  ========  =====
+Figure (model, 27 C, comparator extracted)       tt      slow_cold  fast_hot  Limit
+===============================================  ======  =========  ========  =====
+untrimmed 3 sigma (%)                            1.588   1.595      1.578     2
+trimmed 3 sigma, RMS error from 1.200 V (%)      0.2323  0.2322     0.2335    0.25
+box TC after trim, median (ppm/C)                30.5    30.8       30.2
+box TC after trim, 99th percentile (ppm/C)       59.2    60.1       58.5
+box TC after trim, 99.87% of parts (ppm/C)       68.9    69.3       68.5      35
+parts above 35 ppm/C after trim (%)              30.5    31.7       29.5
+comparator's residual offset, mean (mV)          -0.023  0.013      -0.034
+comparator's residual offset, sigma (mV)         0.093   0.106      0.081
+comparator's noise, one decision (uVrms)         236     220        259
+noise of one bit's decision (uVrms)              151     143        157
+===============================================  ======  =========  ========  =====
 
-At tt the trimmed figure builds up as 0.2227% with an ideal decision, 0.2257%
+Source: the model bench of signoff/samref.toml in a clean clone's CI run
+(``make check``), every leaf extracted.
+
+At tt the trimmed figure built up as 0.2227% with an ideal decision, 0.2257%
 with the decision noise, 0.2259% with the comparator's offset and 0.2312%
-with VTRIM's error (model bench, comparator from its schematic). The TC after
+with VTRIM's error, in a model run with the comparator's schematic; with the
+extracted comparator the whole is 0.2323%. The TC after
 trim misses the stretch limit: the OTA offset is a constant error that the
 trim takes out with a PTAT step, which leaves a slope (design notes, "The
 trimmed TC misses its stretch row"). 1,300 transistor samples, trimmed at tt

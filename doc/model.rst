@@ -201,7 +201,8 @@ Results
 
 From the model bench at each corner (``signoff sim signoff/samref.toml
 model --corner tt,slow_cold,fast_hot``), 10,000 parts, the comparator from
-its schematic. The two runs of each corner, at its own temperature and at
+its schematic; the datasheet gives the same figures with the comparator
+extracted, from CI's run. The two runs of each corner, at its own temperature and at
 27 C, give the same figures, since the model simulates at 27 C and sweeps the
 temperature itself.
 

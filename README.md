@@ -134,7 +134,9 @@ the vref bench at tt with 100 samples (`make mc`; the figure below is that
 row's from `signoff run`); *budget* is `make budget-check`; *model* is the
 model bench (`python3 -m samref.model`, doc/model.rst) at each corner, from
 `signoff run`; *logic* is the sequencer's benches (`make seq`,
-`make seq-flow`). The corners are those of the locked limits: tt (1.8 V,
+`make seq-flow`); *selftrim* is the self-trim bench, at tt in CI and at
+the three corners in `make selftrim` (doc/selftrim.rst). The corners are
+those of the locked limits: tt (1.8 V,
 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and
 fast_hot (ff, low resistors and capacitors, 1.98 V, 125 C). The trim rows are
 judged at 27 C at each corner.
@@ -169,8 +171,11 @@ judged at 27 C at each corner.
 | smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.256 | 0.259 | 0.254 | corners, crossings |
 | VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.588 | 1.595 | 1.578 | | model (0.98 of the mismatch run) |
-| 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.231 | 0.230 | 0.232 | | model |
-| box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **55.6, missed** | 55.5 | 55.1 | | model |
+| 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.2323 | 0.2322 | 0.2335 | | model (the comparator's offset and noise from its benches, extracted; VTRIM within 0.2 mV rms) |
+| box TC after trim, 99.87% of parts (ppm/C) | 35 (stretch) | **68.9, missed** | 69.3 | 68.5 | | model (errors carried over temperature); 63.7 on 1,300 transistor samples at tt (`make trim-tc`) |
+| self-trim: code found; VREF's error from 1.200 V (%) | error -0.16 to 0.16 (project row) | 16; 0.103 | 16; 0.086 | 15; -0.120 | | selftrim (core, comparator and the sequencer's RTL from the supply ramp to DONE, 27 C; tt in CI, the other corners `make selftrim`) |
+| self-trim on three mismatch samples at tt (%) | -0.16 to 0.16 (project row) | -0.115, -0.122, -0.002 (codes 12, 15, 17) | | | | selftrim (CI, fixed seeds 1 to 3) |
+| self-trim settle margin of a code change (us) | at least 0 (project row) | 12 | 12 | 12 | | selftrim |
 | VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 423 | 83.8; 419 | 94.1; 417 | | model (.noise of the whole circuit) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 126 parts near the threshold at every code with a noisy, latched comparator, 4 and 1 MHz) |
 | sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.71, 0.108, 198.35, 0.113; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; slow the worse of ss at 100 C and at -40 C; one 250 ns clock) |
