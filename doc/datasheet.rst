@@ -241,14 +241,15 @@ enable bench drives EN through 1 kOhm with 10 ns edges, low from 100 to
 ==============================================  ==============  =======  =======  =============================
 Parameter                                       Limit           Typical  Worst    Source and run
 ==============================================  ==============  =======  =======  =============================
-supply current with EN low (nA)                 at most 10, tt  1.28     93.8     extracted; corners, crossings
-VREF with EN low (mV)                           at most 50      0.001    0.010    same
+supply current with EN low (nA)                 at most 10, tt  1.77     96.3     extracted; CI, comparator in
+VREF with EN low (mV)                           at most 50      0.001    0.010    extracted; corners, crossings
 VREF within 1% after EN rises (us)              at most 50      14.9     17.5     same
 VREF peak after EN rises (V)                    at most 1.32    1.219    1.275    same
 ==============================================  ==============  =======  =======  =============================
 
-The power-down current is leakage: 1.05 nA at slow_cold and 94 nA at
-fast_hot (125 C).
+The power-down current is leakage: 1.51 nA at slow_cold and 96 nA at
+fast_hot (125 C), with the trim comparator idle (CI's run of the enable
+bench); without the comparator the corners run gave 1.28, 1.05 and 94 nA.
 
 .. image:: plot_startup.png
 
@@ -333,19 +334,20 @@ Figure                                     Limit            Value            Sou
 failures of the self-checking bench        0                0                logic; seq_bench, 126
                                                                              parts, 4 and 1 MHz
 unknown outputs after reset                0                0                logic; seq_reset, Icarus
-setup slack, slow corners (ns)             at least 0       196.71           logic; seq_flow
-hold slack, slow corners (ns)              at least 0       0.108            logic; seq_flow
-setup slack, fast corner (ns)              at least 0       198.35           logic; seq_flow
-hold slack, fast corner (ns)               at least 0       0.113            logic; seq_flow
+setup slack, slow corners (ns)             at least 0       196.24           logic; seq_flow
+hold slack, slow corners (ns)              at least 0       0.146            logic; seq_flow
+setup slack, fast corner (ns)              at least 0       198.22           logic; seq_flow
+hold slack, fast corner (ns)               at least 0       0.137            logic; seq_flow
 route violations                           0                0                logic; seq_flow
-cell area (um2)                                             2556             logic; seq_flow
+cell area (um2)                                             2680             logic; seq_flow
 =========================================  ===============  ===============  ==========================
 
 The flow is the kit's stock OpenROAD flow on sky130hd with a 250 ns clock and
 a 5% derate. The slow figures are the worse of two views: ss at 100 C and
-1.60 V (196.98 and 0.220 ns), the nearest the kit has to 125 C, and ss at
--40 C and 1.60 V (196.71 and 0.108 ns), which matches the analog slow_cold
-corner. The fast corner is ff at -40 C and 1.95 V.
+1.60 V, the nearest the kit has to 125 C, and ss at -40 C and 1.60 V, which
+matches the analog slow_cold corner. The fast corner is ff at -40 C and
+1.95 V. The figures are from CI's run in a clean clone: at 100 C 196.76 and
+0.263 ns, at -40 C 196.24 and 0.146 ns.
 
 The bench's comparator decides once per latch pulse with seeded Gaussian
 noise and a per-part offset, and holds its decision until the next latch.

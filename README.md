@@ -8,7 +8,7 @@ self-trim: an auto-zeroed transistor comparator inside the IP compares VREF
 with VTRIM, a level that the test equipment drives, and a trim-search
 sequencer in SystemVerilog clocks it and runs a binary search on a majority
 of its decisions. EN, active high,
-powers it down: with EN low it draws under a nanoampere at tt and holds VREF at
+powers it down: with EN low it draws under 2 nA at tt and holds VREF at
 VSS. It is designed at transistor level on the sky130A kit in hand-written
 SPICE. Every leaf block is drawn by the project's own gdstk scripts, and
 every whole-circuit bench simulates the leaves extracted from their layouts;
@@ -135,8 +135,10 @@ row's from `signoff run`); *budget* is `make budget-check`; *model* is the
 model bench (`python3 -m samref.model`, doc/model.rst) at each corner, from
 `signoff run`; *logic* is the sequencer's benches (`make seq`,
 `make seq-flow`); *selftrim* is the self-trim bench, at tt in CI and at
-the three corners in `make selftrim` (doc/selftrim.rst). The corners are
-those of the locked limits: tt (1.8 V,
+the three corners in `make selftrim` (doc/selftrim.rst). The corners run was
+not repeated with the trim comparator in place; CI's run of the same benches
+with it (idle, as in service) gave the figures below to the digits shown. The
+corners are those of the locked limits: tt (1.8 V,
 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and
 fast_hot (ff, low resistors and capacitors, 1.98 V, 125 C). The trim rows are
 judged at 27 C at each corner.
@@ -161,7 +163,7 @@ judged at 27 C at each corner.
 | return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | **20.7, missed** (ss_cold_low_passives_low) | corners, crossings |
 | lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | 1.161 | corners, crossings |
 | supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
-| supply current with EN low (nA) | at most 10 at tt (project row) | 1.28 | 1.05 | 93.8 | 93.5 | corners, crossings |
+| supply current with EN low (nA) | at most 10 at tt (project row) | 1.77 | 1.51 | 96.3 | 93.5 (before the comparator) | CI (with the comparator); crossings |
 | VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | 0.010 | corners, crossings |
 | VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | 17.5 | corners, crossings |
 | VREF peak after EN rises (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | 1.262 | corners, crossings |
@@ -178,8 +180,8 @@ judged at 27 C at each corner.
 | self-trim settle margin of a code change (us) | at least 0 (project row) | 12 | 12 | 12 | | selftrim |
 | VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 423 | 83.8; 419 | 94.1; 417 | | model (.noise of the whole circuit) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 126 parts near the threshold at every code with a noisy, latched comparator, 4 and 1 MHz) |
-| sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.71, 0.108, 198.35, 0.113; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; slow the worse of ss at 100 C and at -40 C; one 250 ns clock) |
-| sequencer clocks from reset release to done; cell area (um2) | | 10760; 2556 | | | | logic (seq_bench; seq_flow) |
+| sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.24, 0.146, 198.22, 0.137; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; slow the worse of ss at 100 C and at -40 C; one 250 ns clock) |
+| sequencer clocks from reset release to done; cell area (um2) | | 10760; 2680 | | | | logic (seq_bench; seq_flow) |
 
 The drawn leaves, each from `signoff run` on its own configuration (DRC in
 Magic and KLayout, LVS in netgen, the rows simulated on the extracted leaf,
