@@ -1153,7 +1153,9 @@ Cause
 Fix
   None in the design, which is right as it stands. The planted slip is a
   latch placed in the auto-zero phase (k = 2 and 3 for 13 and 14), which
-  leaves the self-trim at tt on code 20, 1.14% high.
+  leaves the self-trim at tt on code 31, 3.98% high (the fault run of
+  signoff/samref.toml in a clean clone; on a scratch copy with the
+  comparator's schematic and the plates at k = 5 it gave code 20, 1.14% high).
 
 55. The comparator's preamp outputs sat at 0.72 V
 -------------------------------------------------

@@ -439,7 +439,8 @@ errors.
        comparator from its bench; selftrim_error at tt and on three
        mismatch samples, and at slow_cold and fast_hot in ``make selftrim``;
        the planted fault tests/faults/cmp_latch_in_auto_zero.patch, caught
-       by selftrim_error (code 20, 1.14%, on a scratch copy).
+       by selftrim_error (code 31, 3.98%, in the fault run of a clean
+       clone).
    * - 3. LVS does not compare resistor bodies, so a unit moved from R1 to
        R2 could pass it once samref_res is drawn.
      - serious, for drawing samref_res
