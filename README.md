@@ -282,8 +282,15 @@ make check    # the tests: pytest, then signoff run on each configuration in sig
 Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
-`make check`, which draws the layouts before it runs the nine
-configurations. Other targets: `make layout`, `make views`, `make corners`,
+`make check`, which draws the layouts before it runs the ten
+configurations. CI now runs far past the 30 minutes it aims at: in a clean
+clone on this 8-core machine the sign-off of samref alone took 78 minutes
+(41 for its rows, 36 for its six faults), while another run of the self-trim
+bench shared the machine for its first 26 minutes and the model's fault reruns
+ran one ngspice deck at a time; the model bench now runs three at a time. The
+self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
+for the comparator's fault) and the model (about 9 minutes a run, most of it
+the comparator's 40 copies) are the longest. Other targets: `make layout`, `make views`, `make corners`,
 `make crossings` (doc/crossings.rst), `make selftrim` (doc/selftrim.rst),
 `make trim-tc` (doc/trim_tc.rst), `make mc`, `make model`, `make seqparts`
 (the sequencer bench's parts, from the model's coefficients at tt),
