@@ -284,8 +284,8 @@ Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
 `make check`, which draws the layouts before it runs the ten
 configurations. CI now runs far past the 30 minutes it aims at: in a clean
-clone on this 8-core machine the sign-off of samref alone took 78 minutes
-(41 for its rows, 36 for its six faults), while another run of the self-trim
+clone on this 8-core machine `.ci/run` took 85 minutes, the sign-off of
+samref 78 of them (41 for its rows, 36 for its six faults), while another run of the self-trim
 bench shared the machine for its first 26 minutes and the model's fault reruns
 ran one ngspice deck at a time; the model bench now runs three at a time. The
 self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
