@@ -26,7 +26,7 @@ ALL_CODES = $(shell seq -s, 0 31)
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings trim-mc selftrim clean
+.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings release-mc trim-mc selftrim clean
 
 all: venv netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
@@ -102,8 +102,9 @@ corners: netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/corners
 
 # Each bench once at the crossings, PSRR at every code and the loop at codes 0, 16
-# and 31. doc/crossings.rst is typed out from the logs, missed rows too, and
-# the target then fails if a row was missed.
+# and 31, and the release row under mismatch of release-mc. doc/crossings.rst is
+# typed out from the logs, missed rows too, and the target then fails if a row
+# was missed.
 crossings: netlists layout
 	mkdir -p build/crossings
 	status=0; \
@@ -111,8 +112,18 @@ crossings: netlists layout
 	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(CROSSINGS) --at code=$(ALL_CODES) --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/loop | tee build/crossings/loop.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
-	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/loop.log build/crossings/trim.log -o doc/crossings.rst; \
+	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/crossings/mismatch | tee build/crossings/mismatch.log || status=1; \
+	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/loop.log build/crossings/trim.log build/crossings/mismatch.log -o doc/crossings.rst; \
 	exit $$status
+
+# The start-up's release under mismatch at the crossing of its least margin (ff,
+# -40 C, 1.98 V, high resistors and capacitors): the psrr bench's rows there, with
+# psrr_release_mismatch on 40 fixed-seed samples (benches/crossings.toml), about a
+# minute. A missed row fails the target.
+RELEASE_CROSSING = ff_cold_high_passives_high
+
+release-mc: netlists layout
+	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/release_mc
 
 # The trim bench with mismatch at 27 C, 300 samples at tt and 40 at slow_cold;
 # slow_cold needs --at temp=27, since samples otherwise run at the corner's -40 C.

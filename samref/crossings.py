@@ -8,6 +8,8 @@ import tomllib
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[a-z_]+)(?P<at>(?: [a-z_0-9]+=[^ :]+)*): (?P<figures>.+)$")
 ROW_LINE = re.compile(r"^row (?P<name>[a-z_0-9]+), (?P<rest>.+)$")
+MISMATCH_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[a-z_]+)(?P<at>(?: [a-z_0-9]+=[^ :]+)*) mismatch: (?P<figures>.+)$")
+SPREAD = re.compile(r"^(?P<low>[-+0-9.eE]+)\.\.(?P<high>[-+0-9.eE]+)\(sigma (?P<sigma>[-+0-9.eE]+)\)$")
 
 # Figures shown per bench; the logs hold more
 SHOWN = {
@@ -43,7 +45,11 @@ SELFTRIM_INTRO = [
 
 
 def parse_log(text, source):
-    """Figure lines as (bench, corner, at, {figure: value}) and row lines as text."""
+    """Figure lines as (bench, corner, at, {figure: value}) and row lines as text.
+
+    A line of mismatch samples gives (bench, corner, at + " mismatch", {figure:
+    (lowest, highest, sigma)}).
+    """
     results, rows = [], []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -55,6 +61,17 @@ def parse_log(text, source):
         head = line.split(" ", 1)[0]
         if head not in SHOWN:
             continue
+        spread = MISMATCH_LINE.match(line)
+        if spread:
+            figures = {}
+            for item in spread["figures"].split(", "):
+                name, _, value = item.partition("=")
+                numbers = SPREAD.match(value)
+                if not numbers:
+                    raise ValueError(f"{source}:{number}: unreadable mismatch figure: {item}")
+                figures[name] = tuple(float(numbers[key]) for key in ("low", "high", "sigma"))
+            results.append((spread["bench"], spread["corner"], (spread["at"] + " mismatch").strip(), figures))
+            continue
         match = FIGURE_LINE.match(line)
         if not match:
             raise ValueError(f"{source}:{number}: unreadable figure line: {line}")
@@ -64,6 +81,14 @@ def parse_log(text, source):
             figures[name] = float(value)
         results.append((match["bench"], match["corner"], match["at"].strip(), figures))
     return results, rows
+
+
+def shown(value):
+    """A figure, or the lowest, highest and sigma of mismatch samples."""
+    if isinstance(value, tuple):
+        low, high, sigma = value
+        return f"{low:.5g} to {high:.5g} (sigma {sigma:.3g})"
+    return f"{value:.5g}"
 
 
 def table(header, lines):
@@ -79,6 +104,10 @@ def document(corners, results, rows, command, title="Crossings run", intro=CROSS
     out = [title, "=" * len(title), "",
            "Typed out by ``python3 -m samref.crossings`` from the logs of",
            f"``{command}``."] + intro + [""]
+    sampled = sorted({(bench, corner) for bench, corner, at, _ in results if at.endswith("mismatch")})
+    if sampled:
+        out += ["Runs with mismatch: " + "; ".join(f"bench {bench} at {corner}" for bench, corner in sampled)
+                + ", on fixed-seed samples, whose lowest and highest figures and sigma are shown", ""]
 
     out += [heading, "-" * len(heading), ""]
     out += table([heading.lower().rstrip("s"), "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
@@ -96,7 +125,7 @@ def document(corners, results, rows, command, title="Crossings run", intro=CROSS
         title = f"Bench {bench}"
         out += [title, "-" * len(title), ""]
         out += table([heading.lower().rstrip("s"), "conditions"] + names,
-                     [[corner, at or "corner's own"] + [f"{figures[name]:.5g}" if name in figures else "not printed"
+                     [[corner, at or "corner's own"] + [shown(figures[name]) if name in figures else "not printed"
                                                        for name in names]
                       for _, corner, at, figures in lines])
     return "\n".join(out).rstrip() + "\n"

@@ -33,3 +33,26 @@ def test_log_without_figures_fails(tmp_path):
     log.write_text("Not a sign-off.\n")
     with pytest.raises(SystemExit):
         main([str(log), "-o", str(tmp_path / "out.rst")])
+
+
+def test_mismatch_line_gives_lowest_highest_and_sigma():
+    results, rows = parse_log((CASES / "crossings_mismatch_log.txt").read_text(), "log")
+    bench, corner, at, figures = results[1]
+    assert (bench, corner, at) == ("psrr", "ff_cold_high_passives_high", "code=16 mismatch")
+    assert figures["psrr_1k_db"] == (1.7836, 49.796, 13.8)
+    assert figures["vref_op_v"] == (1.1862, 1.214, 0.00581)
+    assert rows[0].startswith("psrr_release_mismatch, missed")
+
+
+def test_mismatch_table_shows_the_spread():
+    corners = [{"name": "ff_cold_high_passives_high", "process": "ff", "vdd": 1.98, "temp": -40,
+                "res": "high", "cap": "high"}]
+    results, rows = parse_log((CASES / "crossings_mismatch_log.txt").read_text(), "log")
+    text = document(corners, results, rows, "make crossings")
+    assert "1.7836 to 49.796 (sigma 13.8)" in text
+    assert "bench psrr at ff_cold_high_passives_high" in text
+
+
+def test_garbled_mismatch_figure_fails():
+    with pytest.raises(ValueError, match="unreadable mismatch figure"):
+        parse_log((CASES / "crossings_mismatch_log_garbled.txt").read_text(), "log")
