@@ -212,12 +212,15 @@ down to 0 V in 0.1 V steps, holds each dip 10 or 50 us with edges of 10 ns or
 Parameter                                           Limit           Typical  Worst          Source and run
 ==================================================  ==============  =======  =============  =============================
 settled within 1% after a 10 us ramp (us)           at most 50      15.7     29.1           extracted; corners, crossings
-VREF peak after the ramp (V)                        at most 1.32    1.232    1.287          same
+VREF peak after the ramp, mid code, 2 pF (V)        at most 1.32    1.232    1.287          same
 VREF peak over the dip sweep (V)                    at most 1.32    1.268    1.362, missed  same
 back within 1% over the dip sweep (us)              at most 20      15.4     21.7, missed   same
 lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.183    1.161          same
 VREF after a start from the high-current state (V)  1.176 to 1.224  1.2012   1.1964         same
 ==================================================  ==============  =======  =============  =============================
+
+At fast_hot the peak after a power-up and after EN rises exceeds 1.32 V at
+code 31 and at mid code with no load.
 
 The peak over the sweep is met at tt, slow_cold and fast_hot (1.308 V at
 worst). At two crossings of 1.98 V and -40 C it exceeds 1.32 V after dips to
@@ -244,7 +247,7 @@ Parameter                                       Limit           Typical  Worst  
 supply current with EN low (nA)                 at most 10, tt  1.77     96.3     extracted; CI, comparator in
 VREF with EN low (mV)                           at most 50      0.001    0.010    extracted; corners, crossings
 VREF within 1% after EN rises (us)              at most 50      14.9     17.5     same
-VREF peak after EN rises (V)                    at most 1.32    1.219    1.275    same
+VREF peak after EN rises, mid code, 2 pF (V)    at most 1.32    1.219    1.275    same
 ==============================================  ==============  =======  =======  =============================
 
 The power-down current is leakage: 1.51 nA at slow_cold and 96 nA at
@@ -380,7 +383,7 @@ residual offset, 30 mismatch samples (mV)       -0.21 to                        
                                                 0.16, sigma                             sample
                                                 0.093
 noise of one decision (uVrms, .noise estimate)  236          198          296          at most 400
-kick on VREF at the latch edge (uV)             6            5            12           -30 to 30
+VREF against its source at the latch edge (uV)  6            5            12           -30 to 30
 supply current, CMP_ON high (uA)                4.70         2.95         6.57         at most 8
 supply current, CMP_ON low (nA)                 0.108                                  at most 0.5 at tt
 input capacitance while comparing (fF)          266          303          231
@@ -467,7 +470,7 @@ The inaccuracy after trim over temperature, from the same 1,300 transistor
 samples at tt:
 
 ===========  ====================  ======================
-Temperature  Mean error of VREF    3 sigma about 1.200 V
+Temperature  Mean error of VREF    3 sigma about the mean
 ===========  ====================  ======================
 -40 C        -4.10 mV              0.450%
 27 C                               0.2225%

@@ -157,7 +157,7 @@ judged at 27 C at each corner.
 | loop crossover (kHz) | | 73 | 46 | 107 | | corners |
 | DC loop gain (dB) | | 49.7 | 48.2 | 40.0 | | corners |
 | start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.7 | 29.1 | 7.5 | 26.4 | corners, crossings |
-| VREF peak after the ramp (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | 1.270 | corners, crossings |
+| VREF peak after the ramp, mid code, 2 pF (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | 1.270 | corners, crossings |
 | VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
 | VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.268 | 1.249 | 1.308 | **1.362, missed** (ss_cold_high) | corners, crossings |
 | return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | **20.7, missed** (ss_cold_low_passives_low) | corners, crossings |
@@ -166,7 +166,7 @@ judged at 27 C at each corner.
 | supply current with EN low (nA) | at most 10 at tt (project row) | 1.77 | 1.51 | 96.3 | 93.5 (before the comparator) | CI (with the comparator); crossings |
 | VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | 0.010 | corners, crossings |
 | VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | 17.5 | corners, crossings |
-| VREF peak after EN rises (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | 1.262 | corners, crossings |
+| VREF peak after EN rises, mid code, 2 pF (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | 1.262 | corners, crossings |
 | start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | 0.228 | corners, crossings |
 | trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | 7.894 | corners, crossings |
 | largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | 0.264 | corners, crossings |
@@ -216,8 +216,9 @@ and clears once the supply is back (at most 7.7 uV 20 us after the return),
 in the startup_reset bench of its own configuration, and its two planted slips, the
 sense copy's gate and the reset's release gate on VSS, are caught by its
 rows. samref_cmp also holds its noise (236, 198 and 296 uVrms a decision,
-an estimate from .noise), its kick on VREF at the latch (at most 12 uV) and
-its supply current (at most 6.57 uA on, 0.108 nA off at tt). The leaves take
+an estimate from .noise), VREF's error against its source at the latch
+instant (at most 12 uV; the latch's kickback after the edge is not included)
+and its supply current (at most 6.57 uA on, 0.108 nA off at tt). The leaves take
 37,412 um2, over the 30,000 um2 that the core alone was aimed at, because the
 comparator had to be drawn mirror-symmetric (design notes, "The drawn
 comparator decided 1 over the whole staircase"). The leaves are not yet
