@@ -1,6 +1,7 @@
 # SAMREF: benches, generated netlists, layouts, sizing runs and the project's checks.
 # `make` runs every bench at the typical corner and prints its figures;
-# `make check` passes the tests (pytest, then signoff run on each configuration).
+# `make check` passes the tests (pytest, the start-up's release row under mismatch, then
+# signoff run on each configuration).
 
 # The project's Python, a venv with the pinned packages; the benches' post
 # scripts call python3 from PATH, so the venv goes first there too
@@ -90,11 +91,13 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The tests first, so that the drift tests read the committed netlists; then the
-# netlists are typed out again from their scripts, the layouts drawn, and every
-# configuration is run.
+# netlists are typed out again from their scripts, the layouts drawn, the
+# start-up's release row run under mismatch at its crossing, and every
+# configuration run.
 check: test
 	$(MAKE) --always-make netlists layout PYTHON=$(PYTHON)
 	@echo "Open items, signoff/pending:"; cat signoff/pending
+	$(MAKE) release-mc PYTHON=$(PYTHON)
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Every bench at every corner, without mismatch (a longer run than CI's rows)
@@ -118,8 +121,8 @@ crossings: netlists layout
 
 # The start-up's release under mismatch at the crossing of its least margin (ff,
 # -40 C, 1.98 V, high resistors and capacitors): the psrr bench's rows there, with
-# psrr_release_mismatch on 40 fixed-seed samples (benches/crossings.toml), about a
-# minute. A missed row fails the target.
+# psrr_release_mismatch on 40 fixed-seed samples (benches/crossings.toml), under a
+# minute on 8 cores. A missed row fails the target, and `make check` runs it.
 RELEASE_CROSSING = ff_cold_high_passives_high
 
 release-mc: netlists layout

@@ -24,6 +24,22 @@ xbias vdd outh tailh 0 samref_bias
 vcc cctop 0 dc 0 ac 1
 xcc cctop 0 sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
+* START-UP RELEASE
+* Replicas of the pull-up chain (into 0.3 V) and of the sense copy (gate on OUT,
+* drain at 1 V): their ratio is the margin by which the sense copy alone holds
+* the sense node down at the operating point
+vrch rch 0 0.3
+xrc1 vdd 0 rc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc2 rc1 0 rc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc3 rc2 0 rc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc4 rc3 0 rc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc5 rc4 0 rc5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc6 rc5 0 rc6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc7 rc6 0 rc7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+xrc8 rc7 0 rch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.3738 as=0.3738 pd=2.2 ps=2.2
+vrsc rsc 0 1.0
+xrsc rsc xdut.out 0 0 sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=1 ad=1.65 as=1.65 pd=7.6 ps=7.6
+
 .control
 set num_threads=1
 op
@@ -42,6 +58,10 @@ let p4_vsd_v = v(vdd) - tail_v
 let lsb_switch_ohm = 1/@m.xdut.xtrim.xs0.msky130_fd_pr__pfet_01v8_lvt[gds]
 let tail_cap_ua = i(vtail)*1e6
 print vref_v out_v tail_v p3_vdsat_v mb_vsd_v mb_vdsat_v p4_vsd_v lsb_switch_ohm tail_cap_ua
+let chain_na = i(vrch)*1e9
+let sense_copy_na = -i(vrsc)*1e9
+let release_ratio = sense_copy_na/chain_na
+print chain_na sense_copy_na release_ratio
 ac lin 1 100k 100k
 let cc_pf = abs(i(vcc))/(2*pi*1e5)*1e12
 print cc_pf

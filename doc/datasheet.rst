@@ -123,23 +123,23 @@ Typical is tt. Worst is the worst of the corners and the crossings.
        crossings (dB)
      - at least 45
      - 52.2
-     - 46.6
+     - 46.5
      - extracted; corners, crossings
    * - Supply rejection at 100 kHz and 1 MHz, 2 pF, codes 0, 16, 28 and 31
        (dB)
      -
-     - 15.4; 20.2
-     - 14.5; 18.8
+     - 15.5; 20.3
+     - 14.4; 18.9
      - extracted; corners (psrr bench), worst at 1.62 V and 125 C
    * - Loop phase margin, 2 pF, codes 0, 16 and 31 (degrees)
      - at least 55
-     - 64.5
-     - 57.3
+     - 64.8
+     - 57.7
      - extracted; corners, crossings
    * - Loop crossover (kHz)
      -
-     - 73
-     - 46 to 107
+     - 72
+     - 46 to 105
      - extracted; corners, crossings
    * - Supply current (uA)
      - at most 30 at tt
@@ -194,7 +194,13 @@ That run was made before the leaves were drawn and was not repeated.
 Start-up and supply disturbance
 -------------------------------
 
-The start-up sources current into OUT until an NMOS copy of N0 conducts. A
+The start-up sources current into OUT until an NMOS copy of N0 conducts.
+Once VREF is up, a second copy joins the first through a switch gated by
+VREF, so that 3/8 of N0's current holds the start-up off against its
+pull-up, with a margin of about 3 where the pull-up sources most and N0
+carries least (ff, -40 C, 1.98 V, high resistors). There PSRR at mid code
+is 49.9 dB or more on 40 fixed-seed mismatch samples (row
+psrr_release_mismatch, ``make release-mc``, which CI runs). A
 load clamp holds N0 to twice the current density of the OTA's load while the
 tail charges, so that OUT cannot run ahead of the loop, and a collapse clamp
 holds OUT within an lvt threshold of VG, so that OUT cannot wind up while the
@@ -211,26 +217,24 @@ down to 0 V in 0.1 V steps, holds each dip 10 or 50 us with edges of 10 ns or
 ==================================================  ==============  =======  =============  =============================
 Parameter                                           Limit           Typical  Worst          Source and run
 ==================================================  ==============  =======  =============  =============================
-settled within 1% after a 10 us ramp (us)           at most 50      15.7     29.1           extracted; corners, crossings
-VREF peak after the ramp, mid code, 2 pF (V)        at most 1.32    1.232    1.287          same
-VREF peak over the dip sweep (V)                    at most 1.32    1.268    1.362, missed  same
-back within 1% over the dip sweep (us)              at most 20      15.4     21.7, missed   same
-lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.183    1.161          same
+settled within 1% after a 10 us ramp (us)           at most 50      15.8     29.0           extracted; corners, crossings
+VREF peak after the ramp, mid code, 2 pF (V)        at most 1.32    1.230    1.281          same
+VREF peak over the dip sweep (V)                    at most 1.32    1.241    1.306          same
+back within 1% over the dip sweep (us)              at most 20      15.9     22.3, missed   same
+lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.183    1.162          same
 VREF after a start from the high-current state (V)  1.176 to 1.224  1.2012   1.1964         same
 ==================================================  ==============  =======  =============  =============================
 
 At fast_hot the peak after a power-up and after EN rises exceeds 1.32 V at
 code 31 and at mid code with no load.
 
-The peak over the sweep is met at tt, slow_cold and fast_hot (1.308 V at
-worst). At two crossings of 1.98 V and -40 C it exceeds 1.32 V after dips to
-1.3 V: 1.362 V at ss_cold_high and 1.338 V at ff_cold_high_passives_high
-(design notes, "VREF peaked at 1.77 to 1.87 V after dips of middle depth").
-The return misses at slow_cold (21.7 us) and at ss_cold_low_passives_low
-(20.7 us): the drawn start-up restarts about 3 us slower after the deepest
+The return misses at slow_cold (22.3 us) and at ss_cold_low_passives_low
+(20.5 us). The drawn start-up restarts about 3 us slower after the deepest
 dips than its schematic did (design notes, "The return from a deep dip at
-slow_cold missed its 20 us once the start-up was drawn"). All three are open
-in signoff/pending.
+slow_cold missed its 20 us once the start-up was drawn"), and at slow_cold
+the hold adds 0.6 us, because it keeps the sense node low through the
+supply's fall (design notes, "The start-up stayed on under mismatch at ff,
+-40 C, 1.98 V, high resistors"). Both are open in signoff/pending.
 
 Power-down
 ----------
@@ -244,15 +248,14 @@ enable bench drives EN through 1 kOhm with 10 ns edges, low from 100 to
 ==============================================  ==============  =======  =======  =============================
 Parameter                                       Limit           Typical  Worst    Source and run
 ==============================================  ==============  =======  =======  =============================
-supply current with EN low (nA)                 at most 10, tt  1.77     96.3     extracted; CI, comparator in
-VREF with EN low (mV)                           at most 50      0.001    0.010    extracted; corners, crossings
-VREF within 1% after EN rises (us)              at most 50      14.9     17.5     same
-VREF peak after EN rises, mid code, 2 pF (V)    at most 1.32    1.219    1.275    same
+supply current with EN low (nA)                 at most 10, tt  1.77     96.3     extracted; corners, crossings
+VREF with EN low (mV)                           at most 50      0.001    0.010    same
+VREF within 1% after EN rises (us)              at most 50      14.7     17.5     same
+VREF peak after EN rises, mid code, 2 pF (V)    at most 1.32    1.218    1.272    same
 ==============================================  ==============  =======  =======  =============================
 
-The power-down current is leakage: 1.51 nA at slow_cold and 96 nA at
-fast_hot (125 C), with the trim comparator idle (CI's run of the enable
-bench); without the comparator the corners run gave 1.28, 1.05 and 94 nA.
+The power-down current is leakage: 1.77, 1.50 and 96 nA at tt, slow_cold
+and fast_hot (125 C), with the trim comparator idle (corners run).
 
 .. image:: plot_startup.png
 
@@ -500,15 +503,19 @@ samref_bias        tail current at the operating point (uA)    0.31 to 0.9     0
 samref_res         R2 over R1 at code 16                       9.78 to 9.83    9.8046 / 9.8061 /       12466.0
                                                                                9.8017
 samref_trim        LSB switch against its segment (%)          at most 5       3.58 / 3.53 / 4.05      823.9
-samref_startup     idle current, core nodes held (uA)          at most 0.3     0.150 / 0.081 / 0.246   2075.7
-total                                                                                                  27999.0
+samref_startup     idle current, core nodes held (uA)          at most 0.3     0.150 / 0.081 / 0.246   2331.9
+total                                                                                                  28255.2
 =================  ==========================================  ==============  ======================  ==========
 
 The matched groups of the pnp array, the pair, the mirror, the load and the
 R1/R2 array share one centroid in the drawn GDS (offset 0 um, at most 0.01),
 and their second moments about it differ by no more than each block's row
 allows (31.1, 882, 338, 122.8 and 3.9 um2 as drawn). Cc (11.6 pF, ten MIM
-units) is drawn over Rs in samref_res.
+units) is drawn over Rs in samref_res. samref_startup also holds the
+injector's release and hold with OUT lowered from its level, core nodes
+held: N0's current at OUT's level over its current where the injector turns
+on is 2.70, 3.46 and 2.62 at tt, slow_cold and fast_hot with VREF at VSS
+(at least 2), and 8.41, 10.98 and 7.98 with VREF up (at least 5).
 
 .. image:: layout_samref_pnp.png
 

@@ -1304,3 +1304,67 @@ Cause
 Fix
   Reruns by hand use HOME set to the run's spice/ folder, which holds that
   .spiceinit.
+
+63. The start-up stayed on under mismatch at ff, -40 C, 1.98 V, high resistors
+-------------------------------------------------------------------------------
+
+What failed
+  On 40 fixed-seed mismatch samples at the crossing ff_cold_high_passives_high,
+  mid code, PSRR at 1 kHz fell to 1.78 dB, and 6 samples were under 45 dB
+  (``make release-mc``, every leaf extracted). In three of them the injector
+  stayed on with SENSE 0.43 to 0.45 V above OUT, and VREF followed the
+  supply. A 4 ms transient of each sample from a 10 us supply ramp, with
+  2 mV at 1 kHz on the supply, came within 2.0 dB of the operating point
+  (a scratch deck). No bench had held the release with mismatch away from
+  tt and 27 C.
+
+Cause
+  The injector lets go once the sense copy of N0 sinks more than the pull-up
+  chain sources. From 1.62 to 1.98 V the chain's current rises 2.5 times at
+  -40 C (a DC run of the chain alone), and at -40 C with high resistors N0 carries least. There the sense
+  copy's current at the operating point is 1.02 times the chain's (op bench,
+  replicas of the two, schematic), against 1.15 at ss_cold_high, 1.36 at
+  ff_cold_high, 1.96 at ff_hot_high_passives_high and 2.6 to 6.8 at the
+  other corners and crossings. Without
+  mismatch SENSE already sat 0.17 V above OUT, with both devices saturated,
+  and mismatch between the copy, N0 and the chain tipped it.
+
+Fix
+  A hold copy of N0 at a quarter of its width joins the sense copy through a
+  switch gated by VREF, so that 3/8 of N0's current holds the sense node
+  once the core runs. During the start VREF stays low until the core has
+  come up, so the release point, which sets the start's length at
+  slow_cold, is still the sense copy's alone. The switch is 0.42/15: after a
+  deep dip VREF is still near 0.7 V on its load when the supply returns,
+  and a 0.42/1 switch let the hold join at once there. The start-up's own
+  configuration holds both margins with OUT lowered from its level, core
+  nodes held: N0's current at OUT's level over its current where the
+  injector turns on is 2.62 to 3.46 with VREF at VSS and 7.98 to 10.98 with
+  VREF up (rows startup_release_block and startup_hold_block).
+
+  With every leaf extracted the row psrr_release_mismatch gives 49.9 to
+  50.9 dB over the 40 samples. The hold also keeps the injector off through
+  dips of middle depth, so the dip peaks at the cold crossings of 1.98 V
+  fell from 1.362 and 1.338 V to 1.283 and 1.246 V, and the return at
+  ss_cold_low_passives_low from 20.66 to 20.55 us (crossings run). The return
+  at slow_cold rose from 21.7 to 22.3 us (corners run): in the supply's fall
+  the hold now keeps the sense node low, where before it floated up and the
+  injector restarted OUT as soon as the supply came back.
+
+  Tried and dropped, each with the start-up's schematic in an otherwise
+  extracted circuit, against 12.2 and 30.1 us to start at tt and slow_cold
+  and 19.6 us to return at slow_cold (dips held 10 us, 1 us edges) without
+  a change:
+
+  - The sense copy at a quarter of N0 (W 6.6): all 40 samples at 49.5 dB or
+    more, but 21.0 and 40.5 us to start and 27.4 us to return.
+  - The hold switched in by an lvt inverter on the sense node, so that it
+    joined once the sense node had fallen: 20.4 and 35.6 us to start. The
+    injector no longer held OUT at its release level while VG slewed.
+  - The hold's switch at 0.42/1 and 0.42/8: 24.5 and 21.3 us to return,
+    against 21.1 us at 0.42/15, whose start takes 14.6 and 27.1 us.
+  - A second series switch gated by VDD, so that the hold lets go in a
+    dip: no change (21.1 us).
+  - The hold copy at an eighth of N0 (W 3.3): 20.7 us to return, but a hold
+    margin of 2 instead of 3 at ff_cold_high_passives_high, by the copies'
+    widths.

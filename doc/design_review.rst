@@ -77,7 +77,7 @@ First review of the plan
      - startup_time (18.2, 34.6, 7.3 us) and startup_idle_current (0.109,
        0.066, 0.166 uA) at tt, slow_cold, fast_hot in the corners run; the
        planted fault tests/faults/startup_sense_gate_on_vss.patch, caught by
-       startup_idle_current.
+       the start-up leaf's startup_release_block.
    * - 6. The OTA tail sat at the edge of saturation at slow_cold when P4
        shared VG.
      - serious
@@ -416,9 +416,8 @@ errors.
        tests/faults/supply_reset_release_on_vss.patch (the release device's
        gate on VSS), caught by supply_return and, since the start-up is
        drawn, by the start-up leaf's startup_reset_cleared. With every leaf
-       extracted the return at slow_cold is 21.7 us, and the crossings miss
-       the peak at ss_cold_high (1.362 V) and the return at
-       ss_cold_low_passives_low (20.7 us); all are listed in
+       extracted the return misses at slow_cold (22.3 us) and at
+       ss_cold_low_passives_low (20.5 us); both are listed in
        signoff/pending.
    * - 2. The trimmed spread rests on a comparator that the IP does not
        contain.
@@ -621,3 +620,9 @@ errors.
      - trim_step_max at every corner; ``make trim-mc`` (doc/trim_mc.rst): the
        carry averages 3.093 against 3.104 mV for the other steps at tt, and
        no sample steps above 0.2904%.
+   * - 20. Mismatch left the start-up on at ff, -40 C, 1.98 V, high
+       resistors: 6 of 40 samples under 45 dB.
+     - serious
+     - A hold copy of N0, switched in by VREF, triples the release margin.
+     - psrr_release_mismatch (49.9 dB); startup_hold_block and its planted
+       fault.

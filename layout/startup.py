@@ -40,6 +40,8 @@ DEVICES = {
     "xss": ("n", False, 0.42, 1, 1, "sense", "enb", "vss"),
     "xso": ("n", False, 0.42, 1, 1, "out", "enb", "vss"),
     "xsr": ("n", False, 0.42, 1, 1, "vref", "enb", "vss"),
+    "xnc": ("n", False, 3.3, 4, 2, "nh", "out", "vss"),
+    "xnh": ("n", False, 0.42, 15, 1, "sense", "vref", "nh"),
 }
 
 # ROWS
@@ -49,8 +51,8 @@ DEVICES = {
 ROWS = [
     ("p", +1, "xhd xdet xtap | xyi xrt xrp"),
     ("n", -1, "xyh xbl xyn"),
-    ("n", +1, "xcd xrn"),
-    ("n", -1, "xss xsr xinn xsy xdis xclr"),
+    ("n", +1, "xcd xrn xnc"),
+    ("n", -1, "xss xsr xinn xsy xdis xclr xnh"),
     ("n", +1, "xns xdc xco xni xcf xso"),
     ("p", -1, "chain xcm xcp xinp xsg"),
 ]

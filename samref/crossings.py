@@ -106,8 +106,8 @@ def document(corners, results, rows, command, title="Crossings run", intro=CROSS
            f"``{command}``."] + intro + [""]
     sampled = sorted({(bench, corner) for bench, corner, at, _ in results if at.endswith("mismatch")})
     if sampled:
-        out += ["Runs with mismatch: " + "; ".join(f"bench {bench} at {corner}" for bench, corner in sampled)
-                + ", on fixed-seed samples, whose lowest and highest figures and sigma are shown", ""]
+        out += [" ".join(f"The bench {bench} also ran on fixed-seed mismatch samples at {corner}." for bench, corner in sampled)
+                + " Its table gives their lowest and highest figures and their sigma.", ""]
 
     out += [heading, "-" * len(heading), ""]
     out += table([heading.lower().rstrip("s"), "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],

@@ -57,6 +57,29 @@ def minimum_after(times, values, start):
     return min(v for t, v in zip(times, values) if t >= start)
 
 
+# START-UP RELEASE AND HOLD
+
+def release_ratio(times, out, inject, n0, start, threshold=1e-9):
+    """N0's current at OUT's level over its current where the injector turns on.
+
+    OUT is held at its level until start and then lowered. The injector has turned
+    on where the current that the leaf drives into OUT first exceeds threshold. An
+    injector already on at OUT's level gives 1, the ratio's upper bound there.
+    Returns the ratio and OUT where the injector turned on.
+    """
+    if times[-1] <= start:
+        raise ValueError("the run ends before OUT is lowered")
+    at_level = max(k for k, t in enumerate(times) if t <= start)
+    if n0[at_level] <= 0:
+        raise ValueError("the replica of N0 carries no current at OUT's level")
+    if inject[at_level] > threshold:
+        return 1.0, out[at_level]
+    for k in range(at_level + 1, len(times)):
+        if inject[k] > threshold:
+            return n0[at_level] / n0[k], out[k]
+    raise ValueError("the injector never turned on: the sweep ends before the chain wins")
+
+
 # SUPPLY DIPS
 
 def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v=1.0):
@@ -256,7 +279,7 @@ def selftrim_figures(times, vref, done, latch, bits, target_v=1.2, tail=20e-6, b
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim", "selftrim"])
+    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim", "selftrim", "release"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
@@ -286,6 +309,12 @@ def main(argv=None):
         freqs, (v_return, v_forward, i_through) = read_columns(folder / "loop.txt", 3, True)
         gain = [tian_loop_gain(*point) for point in zip(v_return, v_forward, i_through)]
         figures = loop_figures(freqs, gain)
+    elif args.figure == "release":
+        # Currents into the leaves' OUT sources are negative where the leaf drives OUT
+        times, (out, i_rel, i_hold, n0) = read_columns(folder / "release.txt", 4)
+        rel, rel_v = release_ratio(times, out, [-i for i in i_rel], n0, args.start)
+        hold, hold_v = release_ratio(times, out, [-i for i in i_hold], n0, args.start)
+        figures = {"release_ratio": rel, "release_out_v": rel_v, "hold_ratio": hold, "hold_out_v": hold_v}
     elif args.figure == "selftrim":
         times, (vref, done, latch, *bits) = read_columns(folder / "selftrim.txt", 8)
         figures = selftrim_figures(times, vref, done, latch, bits)

@@ -24,6 +24,23 @@ xns sense out vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=1 ad=1.65 as=1.65 pd=
 * it still lifts OUT to the release point of the sense copy
 xni vdd sense out vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=4 nf=1 ad=0.84 as=0.84 pd=4.36 ps=4.36
 
+* HOLD
+* Once VREF is up, a second copy of N0 joins the sense copy, so that 3/8 of N0's
+* current holds the sense node down against the pull-up chain. Where the chain
+* sources most and N0 carries least (ff, -40 C, 1.98 V, high resistors) the sense
+* copy alone sinks only 1.02 times what the chain sources (op bench), and
+* ordinary mismatch left the injector on. A quarter of N0's width, drawn as two
+* fingers of 3.3
+xnc nh out vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=4 nf=1 ad=1.65 as=3.3 pd=7.6 ps=15.2
+* The switch's gate is VREF, so that the hold joins late in the start and the
+* release point during the start, which sets its length at slow_cold, stays the
+* sense copy's alone. After a deep dip VREF is still near 0.7 V on its load when
+* the supply returns: at L = 1 the switch passed 234 nA there at slow_cold, the
+* hold joined at once and the return took 3.3 us longer (design notes); at L = 15
+* it passes 41 nA, under the chain's 51 nA, and 0.5 to 0.9 uA with VREF at 1.15 V
+* (a DC run of the switch alone, 0.2 V across it). Off in power-down, with VREF at VSS
+xnh sense vref nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
 * LOAD CLAMP
 * Keeps OUT from running ahead of DA, the OTA's load diode. While the pnp
 * branches come up from zero the OTA drives OUT up at its full tail current, and

@@ -109,6 +109,45 @@ def test_peak_refuses_a_run_that_ends_before_the_ramp():
         figures.peak_after(times, values, 10e-6)
 
 
+# START-UP RELEASE AND HOLD
+
+def lowered_out(trip_v, level=0.55, start=50e-6, stop=450e-6, bottom=0.1, slope_v=0.026):
+    """OUT held and then lowered; a subthreshold replica of N0 and an injector that turns on below trip_v."""
+    times = [k * 1e-6 for k in range(int(stop / 1e-6) + 1)]
+    out = [level if t <= start else level - (level - bottom) * (t - start) / (stop - start) for t in times]
+    n0 = [1e-6 * math.exp((v - level) / slope_v) for v in out]
+    inject = [1e-7 if v < trip_v else 1e-12 for v in out]
+    return times, out, inject, n0
+
+
+@pytest.mark.parametrize("drop_v", [0.02, 0.05, 0.1])
+def test_release_ratio_of_a_known_trip(drop_v):
+    times, out, inject, n0 = lowered_out(0.55 - drop_v)
+    ratio, trip = figures.release_ratio(times, out, inject, n0, 50e-6)
+    # OUT moves 1.1 mV a sample, 4% of the ratio at this slope
+    assert ratio == pytest.approx(math.exp(drop_v / 0.026), rel=0.05)
+    assert trip == pytest.approx(0.55 - drop_v, abs=2e-3)
+
+
+def test_release_ratio_of_an_injector_on_at_the_level_is_one():
+    times, out, inject, n0 = lowered_out(0.6)
+    ratio, trip = figures.release_ratio(times, out, inject, n0, 50e-6)
+    assert ratio == 1.0
+    assert trip == pytest.approx(0.55)
+
+
+def test_release_ratio_refuses_an_injector_that_never_turns_on():
+    times, out, inject, n0 = lowered_out(0.05)
+    with pytest.raises(ValueError):
+        figures.release_ratio(times, out, inject, n0, 50e-6)
+
+
+def test_release_ratio_refuses_a_run_that_ends_before_out_is_lowered():
+    times, out, inject, n0 = lowered_out(0.5, stop=40e-6)
+    with pytest.raises(ValueError):
+        figures.release_ratio(times, out, inject, n0, 50e-6)
+
+
 # SUPPLY DIPS
 
 def dipped_supply(dips, vdd=1.8, stop=260e-6, step=20e-9, edge=1e-6, hold=10e-6):

@@ -13,7 +13,7 @@ VSS. It is designed at transistor level on the sky130A kit in hand-written
 SPICE. Every leaf block is drawn by the project's own gdstk scripts, and
 every whole-circuit bench simulates the leaves extracted from their layouts;
 only the wiring between the leaves is an estimate. The drawn leaves take
-37,412 um2, the trim comparator 9,413 of it.
+37,668 um2, the trim comparator 9,413 of it.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ only the wiring between the leaves is an estimate. The drawn leaves take
   OTA (samref_ota): lvt pair on A and B, each in its own n-well on the tail;
   NMOS mirror load. OUT drives N0 and Nb; Cc from OUT to VSS, drawn over Rs.
   Start-up (samref_startup): sources current into OUT until an NMOS copy of
-  N0 conducts; a load clamp holds N0 to twice the load's current density, a
+  N0 conducts, and once VREF is up a second copy holds it off; a load clamp holds N0 to twice the load's current density, a
   collapse clamp holds OUT within a threshold of VG, a supply-drop reset holds
   the core off until the supply is back, and EN low turns every branch off.
 
@@ -59,7 +59,7 @@ common-centroid array with a dummy at each end of its two rows.
 | samref_bias | spice/samref_bias.spice | Nb, Rb, Pb, P4 |
 | samref_res | spice/samref_res.spice | R1, R2, trim segments, Rd1, Rd2 with their segment copies, Rs, and Cc over Rs (typed out by spice/samref_res.py) |
 | samref_trim | spice/samref_trim.spice | the fifteen trim switches: five for R2 and five for each drain copy |
-| samref_startup | spice/samref_startup.spice | start-up, clamps, supply-drop reset, power-down |
+| samref_startup | spice/samref_startup.spice | start-up with its hold, clamps, supply-drop reset, power-down |
 | samref_cmp | spice/samref_cmp.spice | trim comparator: input switches and capacitors, two auto-zeroed preamps, latch, bias |
 | samref_wires | spice/samref_wires.spice | estimated wire loads between the leaves |
 | samref_ota, samref | spice/samref_ota.spice, spice/samref.spice | parents, instances only |
@@ -129,15 +129,16 @@ tt, slow_cold and fast_hot as `signoff run signoff/samref.toml` runs them
 (`make check`; no mismatch, and a bench prints more than its rows, which
 `make corners` gives too); *crossings* is `make crossings` (each
 bench once at eight crossings of the specification's ranges, PSRR at every
-code and the loop at codes 0, 16 and 31; doc/crossings.rst); *mismatch* is
+code and the loop at codes 0, 16 and 31, and the psrr bench on 40 mismatch
+samples at ff_cold_high_passives_high; doc/crossings.rst); *release-mc* is
+that last run alone, which `make check` runs; *mismatch* is
 the vref bench at tt with 100 samples (`make mc`; the figure below is that
 row's from `signoff run`); *budget* is `make budget-check`; *model* is the
 model bench (`python3 -m samref.model`, doc/model.rst) at each corner, from
 `signoff run`; *logic* is the sequencer's benches (`make seq`,
 `make seq-flow`); *selftrim* is the self-trim bench, at tt in CI and at
-the three corners in `make selftrim` (doc/selftrim.rst). The corners run was
-not repeated with the trim comparator in place; CI's run of the same benches
-with it (idle, as in service) gave the figures below to the digits shown. The
+the three corners in `make selftrim` (doc/selftrim.rst). The corners and
+crossings runs hold the trim comparator idle, as in service. The
 corners are those of the locked limits: tt (1.8 V,
 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and
 fast_hot (ff, low resistors and capacitors, 1.98 V, 125 C). The trim rows are
@@ -149,24 +150,25 @@ judged at 27 C at each corner.
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.62 | | | | mismatch (sigma/mean 0.00539 of 100 samples) |
 | untrimmed 3 sigma of VREF (%) | design target 1.7 | 1.674 | | | | budget (error budget of the netlist sizes) |
 | box TC at mid code (ppm/C) | at most 80 | 23.1 | 22.9 | 23.8 | 24.8 | corners, crossings |
-| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.4 | 47.3 | 50.7 | 46.6 (code 31) | corners, crossings (every code) |
-| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | 46.6 (code 31) | corners, crossings |
-| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.8 | 50.4 | 46.6 (code 31) | corners, crossings |
-| supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 15.4; 20.2 | 15.3; 19.6 | 16.6; 20.6 | | corners (psrr bench) |
-| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.5 | 71.2 | 57.3 | 57.4 | corners, crossings |
-| loop crossover (kHz) | | 73 | 46 | 107 | | corners |
+| PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.3 | 47.2 | 50.7 | 46.5 (code 31) | corners, crossings (every code) |
+| PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | 46.5 (code 31) | corners, crossings |
+| PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.7 | 50.4 | 46.5 (code 31) | corners, crossings |
+| PSRR at 1 kHz, mid code, 40 mismatch samples at ff, -40 C, 1.98 V, high resistors (dB) | at least 45, every sample (project row) | | | | 49.9 to 50.9 | release-mc, crossings |
+| supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 15.5; 20.3 | 15.4; 19.7 | 16.6; 20.7 | | corners (psrr bench) |
+| loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.8 | 71.4 | 57.7 | 57.8 | corners, crossings |
+| loop crossover (kHz) | | 72 | 46 | 105 | | corners |
 | DC loop gain (dB) | | 49.7 | 48.2 | 40.0 | | corners |
-| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.7 | 29.1 | 7.5 | 26.4 | corners, crossings |
-| VREF peak after the ramp, mid code, 2 pF (V) | at most 1.32 (project row) | 1.232 | 1.211 | 1.287 | 1.270 | corners, crossings |
+| start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.8 | 29.0 | 7.7 | 27.7 | corners, crossings |
+| VREF peak after the ramp, mid code, 2 pF (V) | at most 1.32 (project row) | 1.230 | 1.210 | 1.281 | 1.265 | corners, crossings |
 | VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
-| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.268 | 1.249 | 1.308 | **1.362, missed** (ss_cold_high) | corners, crossings |
-| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.4 | **21.7, missed** | 9.8 | **20.7, missed** (ss_cold_low_passives_low) | corners, crossings |
-| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | 1.161 | corners, crossings |
+| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.241 | 1.248 | 1.306 | 1.297 | corners, crossings |
+| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.9 | **22.3, missed** | 9.9 | **20.5, missed** (ss_cold_low_passives_low) | corners, crossings |
+| lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | 1.162 | corners, crossings |
 | supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
-| supply current with EN low (nA) | at most 10 at tt (project row) | 1.77 | 1.51 | 96.3 | 93.5 (before the comparator) | CI (with the comparator); crossings |
+| supply current with EN low (nA) | at most 10 at tt (project row) | 1.77 | 1.50 | 96.3 | 96.1 | corners, crossings |
 | VREF with EN low (mV) | at most 50 (project row) | 0.001 | 0.001 | 0.006 | 0.010 | corners, crossings |
-| VREF within 1% after EN rises (us) | at most 50 (project row) | 14.9 | 17.2 | 8.9 | 17.5 | corners, crossings |
-| VREF peak after EN rises, mid code, 2 pF (V) | at most 1.32 (project row) | 1.219 | 1.199 | 1.275 | 1.262 | corners, crossings |
+| VREF within 1% after EN rises (us) | at most 50 (project row) | 14.7 | 17.2 | 9.0 | 17.5 | corners, crossings |
+| VREF peak after EN rises, mid code, 2 pF (V) | at most 1.32 (project row) | 1.218 | 1.199 | 1.272 | 1.260 | corners, crossings |
 | start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | 0.228 | corners, crossings |
 | trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | 7.894 | corners, crossings |
 | largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | 0.264 | corners, crossings |
@@ -200,9 +202,9 @@ GDS.
 | samref_bias | tail current at the operating point (uA) | 0.31 to 0.9 | 0.523 | 0.324 | 0.858 | | | 1,764.4 |
 | samref_res | R2 over R1 at code 16 | 9.78 to 9.83 | 9.8046 | 9.8061 | 9.8017 | 0 | 3.9 (4) | 12,466.0 |
 | samref_trim | LSB switch against its segment (%) | at most 5 | 3.58 | 3.53 | 4.05 | | | 823.9 |
-| samref_startup | idle current, core nodes held (uA) | at most 0.3 | 0.150 | 0.081 | 0.246 | | | 2,075.7 |
+| samref_startup | idle current, core nodes held (uA) | at most 0.3 | 0.150 | 0.081 | 0.246 | | | 2,331.9 |
 | samref_cmp | residual offset after auto-zero (mV); 30 mismatch samples at tt | -0.05 to 0.05; -0.3 to 0.3 | -0.0125; -0.21 to 0.16 | 0.0125 | 0.0375 | | | 9,412.6 |
-| total | | | | | | | | 37,411.6 |
+| total | | | | | | | | 37,667.8 |
 
 The mirror's outputs are identical units and the extraction holds
 capacitance only, so its spread row can see no error of the drawing: it is 0
@@ -212,14 +214,19 @@ and R2's units and body area traced in the drawn GDS against the schematic
 (0 chains differ), and its planted slip, a unit of R1 wired into R2, is
 caught by the ratio row (11.94). samref_startup also holds that its
 supply-drop reset fires in a dip to 0 V (the reset node at 1.01 V at least)
-and clears once the supply is back (at most 7.7 uV 20 us after the return),
-in the startup_reset bench of its own configuration, and its two planted slips, the
-sense copy's gate and the reset's release gate on VSS, are caught by its
-rows. samref_cmp also holds its noise (236, 198 and 296 uVrms a decision,
+and clears once the supply is back (at most 6.3 uV 20 us after the return),
+in the startup_reset bench of its own configuration. Its startup_release
+bench lowers OUT from its level, core nodes held, until the injector turns
+on, and gives N0's current at OUT's level over its current there: at least
+2.62 with VREF at VSS, the sense copy alone as during the start, and at
+least 7.98 with VREF up, where the hold copy joins it (rows
+startup_release_block and startup_hold_block). Its three planted slips, the
+sense copy's gate, the hold switch's gate and the reset's release gate on
+VSS, are caught by its rows. samref_cmp also holds its noise (236, 198 and 296 uVrms a decision,
 an estimate from .noise), VREF's error against its source at the latch
 instant (at most 12 uV; the latch's kickback after the edge is not included)
 and its supply current (at most 6.57 uA on, 0.108 nA off at tt). The leaves take
-37,412 um2, over the 30,000 um2 that the core alone was aimed at, because the
+37,668 um2, over the 30,000 um2 that the core alone was aimed at, because the
 comparator had to be drawn mirror-symmetric (design notes, "The drawn
 comparator decided 1 over the whole staircase"). The leaves are not yet
 placed and wired in one top cell; samref_wires
@@ -243,9 +250,10 @@ dip of each run; two project rows fail the run if it saw fewer than 17 dips
 or none down to 0 V. In a dip the start-up keeps OUT from winding up, and after a
 dip too deep for the core it holds the core off until the supply is back, so
 that the core starts as it does from EN (design notes, "VREF peaked at 1.77
-to 1.87 V after dips of middle depth"). The peak is met at the three
-corners, and the return at tt and fast_hot; at slow_cold the return misses
-by 1.7 us, which stands in signoff/pending with the crossings' misses. The
+to 1.87 V after dips of middle depth"). The peak is met at every corner and
+crossing, and the return at tt and fast_hot; at slow_cold the return misses
+by 2.3 us and at ss_cold_low_passives_low by 0.5 us, and both stand in
+signoff/pending. The
 supply_step bench steps the supply to 1.62 V, the bottom of its range, and holds that the reset does not
 fire there. The enable bench takes EN low for 100 us and back high (10 ns
 edges through 1 kOhm), and gives the power-down current, VREF with EN low,
@@ -268,23 +276,26 @@ step 0.290% at worst). That run predates the drawing of the leaves and was
 not repeated.
 
 What is not met stands in signoff/pending, which `make check` prints: the
-return from the deepest supply dips at slow_cold (21.7 us against 20 us,
+return from the deepest supply dips at slow_cold (22.3 us against 20 us,
 since the start-up was drawn; design notes, "The return from a deep dip at
 slow_cold missed its 20 us once the start-up was drawn"), so samref ends
-SIGNOFF OPEN; the VREF peak over the dip sweep at the crossings ss_cold_high and ff_cold_high_passives_high and the return at ss_cold_low_passives_low (outside CI); and the stretch row trimmed_tc, which gates nothing (68.1 to 69.3 ppm/C in the model, 63.7 ppm/C at 99.87% of 1,300 transistor samples in `make trim-tc`).
+SIGNOFF OPEN; the same return at the crossing ss_cold_low_passives_low
+(20.5 us, outside CI); and the stretch row trimmed_tc, which gates nothing
+(68.1 to 69.3 ppm/C in the model, 63.7 ppm/C at 99.87% of 1,300 transistor
+samples in `make trim-tc`).
 
 ## Commands
 
 ```
 make          # every bench at the typical corner, printing its figures
-make check    # the tests: pytest, then signoff run on each configuration in signoff/
+make check    # the tests: pytest, the start-up's release under mismatch, then signoff run on each configuration in signoff/
 ```
 
 Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
-`make check`, which draws the layouts before it runs the ten
-configurations. CI now runs far past the 30 minutes it aims at: in a clean
+`make check`, which draws the layouts, runs `make release-mc` (under a
+minute) and then the ten configurations. CI now runs far past the 30 minutes it aims at: in a clean
 clone on this 8-core machine `.ci/run` took 85 minutes, the sign-off of
 samref 78 of them (41 for its rows, 36 for its six faults), while another run of the self-trim
 bench shared the machine for its first 26 minutes and the model's fault reruns
@@ -292,7 +303,9 @@ ran one ngspice deck at a time; the model bench now runs three at a time. The
 self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
 for the comparator's fault) and the model (about 9 minutes a run, most of it
 the comparator's 40 copies) are the longest. Other targets: `make layout`, `make views`, `make corners`,
-`make crossings` (doc/crossings.rst), `make selftrim` (doc/selftrim.rst),
+`make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench on
+40 mismatch samples at ff_cold_high_passives_high, where the start-up's
+release has its least margin), `make selftrim` (doc/selftrim.rst),
 `make trim-tc` (doc/trim_tc.rst), `make mc`, `make model`, `make seqparts`
 (the sequencer bench's parts, from the model's coefficients at tt),
 `make seq`, `make seq-flow`, `make plots` (the datasheet's plots),
@@ -303,6 +316,8 @@ tables in samref/data).
 
 - `signoff`, the project's sign-off. Only its last line SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is on the pending list.
+  `make release-mc` is a `signoff sim` run, which judges its rows and fails
+  on a miss but is no sign-off.
 - ngspice 45 with its XSPICE co-simulation of Icarus (d_cosim with the ivlng
   library), which the self-trim bench uses, and the sky130A kit under
   `$PDK_ROOT`.
@@ -321,8 +336,8 @@ tables in samref/data).
 - benches/: ngspice decks, one per bench (vref, startup, supply,
   supply_step, enable, tc, psrr, loop, trim, latch, selftrim, op, and pnp,
   pair, mirror, load, bias, res, trim_switch, startup_idle, startup_reset,
-  cmp and cmp_noise for the drawn leaves, the start-up's two sharing the core
-  levels of benches/startup_core.spice and the comparator's its phases in
+  startup_release, cmp and cmp_noise for the drawn leaves, the start-up's
+  three sharing the core levels of benches/startup_levels.spice and the comparator's its phases in
   benches/cmp_drive.spice); pin_driver.spice, trim_pins.spice and
   test_pins.spice drive the pins; samref_seq_cosim.sv wraps the sequencer for
   the self-trim bench; benches/samref_loop.spice is typed out by
@@ -330,7 +345,7 @@ tables in samref/data).
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
   core decks; benches/crossings.toml holds the crossings of the
-  specification's ranges, and benches/trim_tc.toml and trim_tc.sp the
+  specification's ranges and the release row under mismatch at one of them, and benches/trim_tc.toml and trim_tc.sp the
   transistor trim of `make trim-tc`.
 - layout/: the layout scripts (samref_layout.py and one a leaf), the
   centroid script and the view script.
