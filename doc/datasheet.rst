@@ -158,8 +158,8 @@ Typical is tt. Worst is the worst of the corners and the crossings.
      - .noise of the whole circuit in the model bench, 2 pF load
    * - VREF noise, 10 Hz to 100 kHz (uVrms)
      -
-     - 423
-     - 423
+     - 422
+     - 422
      - same
 
 Trim

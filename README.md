@@ -180,7 +180,7 @@ judged at 27 C at each corner.
 | self-trim: code found; VREF's error from 1.200 V (%) | error -0.16 to 0.16 (project row) | 16; 0.103 | 16; 0.086 | 15; -0.120 | | selftrim (core, comparator and the sequencer's RTL from the supply ramp to DONE, 27 C; tt in CI, the other corners `make selftrim`) |
 | self-trim on three mismatch samples at tt (%) | -0.16 to 0.16 (project row) | -0.115, -0.122, -0.002 (codes 12, 15, 17) | | | | selftrim (CI, fixed seeds 1 to 3) |
 | self-trim settle margin of a code change (us) | at least 0 (project row) | 12 | 12 | 12 | | selftrim |
-| VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 423 | 83.8; 419 | 94.1; 417 | | model (.noise of the whole circuit) |
+| VREF noise 0.1 to 10 Hz; 10 Hz to 100 kHz (uVrms) | | 89.7; 422 | 83.8; 417 | 94.1; 415 | | model (.noise of the whole circuit) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | logic (Icarus, 126 parts near the threshold at every code with a noisy, latched comparator, 4 and 1 MHz) |
 | sequencer setup and hold slack, slow and fast (ns); route violations | at least 0; 0 | 196.24, 0.146, 198.22, 0.137; 0 | | | | logic (stock OpenROAD flow, sky130hd, 5% derate; slow the worse of ss at 100 C and at -40 C; one 250 ns clock) |
 | sequencer clocks from reset release to done; cell area (um2) | | 10760; 2680 | | | | logic (seq_bench; seq_flow) |
@@ -295,11 +295,10 @@ Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
 `make check`, which draws the layouts, runs `make release-mc` (under a
-minute) and then the ten configurations. CI now runs far past the 30 minutes it aims at: in a clean
-clone on this 8-core machine `.ci/run` took 85 minutes, the sign-off of
-samref 78 of them (41 for its rows, 36 for its six faults), while another run of the self-trim
-bench shared the machine for its first 26 minutes and the model's fault reruns
-ran one ngspice deck at a time; the model bench now runs three at a time. The
+minute) and then the ten configurations. CI runs past the 30 minutes it
+aims at: in a clean clone on this 8-core machine, with nothing else running,
+`.ci/run` took 65 minutes, the sign-off of samref 58 of them (42 for its
+rows, 16 for its six faults). The
 self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
 for the comparator's fault) and the model (about 9 minutes a run, most of it
 the comparator's 40 copies) are the longest. Other targets: `make layout`, `make views`, `make corners`,
