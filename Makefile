@@ -115,18 +115,19 @@ crossings: netlists layout
 	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(CROSSINGS) --at code=$(ALL_CODES) --samples 0 -j $(JOBS) --out build/crossings/codes | tee build/crossings/codes.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml loop --corner $(CROSSINGS) --at code=0,16,31 --samples 0 -j $(JOBS) --out build/crossings/loop | tee build/crossings/loop.log || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/crossings/mismatch | tee build/crossings/mismatch.log || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml psrr psrr_ramp --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/crossings/mismatch | tee build/crossings/mismatch.log || status=1; \
 	$(PYTHON) -m samref.crossings build/crossings/mid.log build/crossings/codes.log build/crossings/loop.log build/crossings/trim.log build/crossings/mismatch.log -o doc/crossings.rst; \
 	exit $$status
 
 # The start-up's release under mismatch at the crossing of its least margin (ff,
-# -40 C, 1.98 V, high resistors and capacitors): the psrr bench's rows there, with
-# psrr_release_mismatch on 40 fixed-seed samples (benches/crossings.toml), under a
-# minute on 8 cores. A missed row fails the target, and `make check` runs it.
+# -40 C, 1.98 V, high resistors and capacitors): the psrr bench's rows there, and
+# psrr_release_mismatch and psrr_ramp_release_mismatch on 40 fixed-seed samples
+# each (benches/crossings.toml). A missed row fails the target, and `make check`
+# runs it.
 RELEASE_CROSSING = ff_cold_high_passives_high
 
 release-mc: netlists layout
-	$(SIGNOFF) sim benches/crossings.toml psrr --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/release_mc
+	$(SIGNOFF) sim benches/crossings.toml psrr psrr_ramp --corner $(RELEASE_CROSSING) --samples 40 -j $(JOBS) --out build/release_mc
 
 # The trim bench with mismatch at 27 C, 300 samples at tt and 40 at slow_cold;
 # slow_cold needs --at temp=27, since samples otherwise run at the corner's -40 C.

@@ -10,7 +10,7 @@ of signoff/samref.toml, judged at the crossings. Rows that the configuration
 holds at tt alone (vref_typical, supply_current, off_current) are judged
 here at every crossing too, so a miss of theirs is a figure, not a missed row.
 
-The bench psrr also ran on fixed-seed mismatch samples at ff_cold_high_passives_high. Its table gives their lowest and highest figures and their sigma.
+Also run on fixed-seed mismatch samples at ff_cold_high_passives_high: the benches psrr and psrr_ramp, whose tables give the samples' lowest and highest figures and their sigma.
 
 Crossings
 ---------
@@ -62,6 +62,7 @@ Rows
 - psrr_trim_ends, met on the schematic: 49.92998 dB (at least 45) at ff_cold_high_passives_high code=31; 3 values from 49.93 to 51.021
 - psrr_trim_ends_hot_low_supply, met on the schematic: 49.62178 dB (at least 45) at ff_cold_high_passives_high code=0 temp=125 vdd=1.62; 3 values from 49.622 to 51.628
 - psrr_release_mismatch, met on the schematic: 49.88845 dB (at least 45) at ff_cold_high_passives_high code=16 sample 2; 40 values from 49.888 to 50.902
+- psrr_ramp_release_mismatch, met on the schematic: 49.8883 dB (at least 45) at ff_cold_high_passives_high sample 2; 40 values from 49.888 to 50.902
 
 Bench vref
 ----------
@@ -726,6 +727,15 @@ ff_cold_high_passives_high  code=28 temp=125 vdd=1.62    1.2472                 
 ff_cold_high_passives_high  code=31 temp=125 vdd=1.62    1.2598                           51.628
 ff_cold_high_passives_high  code=16 mismatch             1.1822 to 1.214 (sigma 0.00596)  49.888 to 50.902 (sigma 0.253)
 ==========================  ===========================  ===============================  ==============================
+
+Bench psrr_ramp
+---------------
+
+==========================  ==========  ===============================  ==============================
+crossing                    conditions  vref_v                           psrr_1k_db
+==========================  ==========  ===============================  ==============================
+ff_cold_high_passives_high  mismatch    1.1822 to 1.214 (sigma 0.00595)  49.888 to 50.902 (sigma 0.253)
+==========================  ==========  ===============================  ==============================
 
 Bench loop
 ----------

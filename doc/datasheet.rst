@@ -196,11 +196,14 @@ Start-up and supply disturbance
 
 The start-up sources current into OUT until an NMOS copy of N0 conducts.
 Once VREF is up, a second copy joins the first through a switch gated by
-VREF, so that 3/8 of N0's current holds the start-up off against its
-pull-up, with a margin of about 3 where the pull-up sources most and N0
-carries least (ff, -40 C, 1.98 V, high resistors). There PSRR at mid code
-is 49.9 dB or more on 40 fixed-seed mismatch samples (row
-psrr_release_mismatch, ``make release-mc``, which CI runs). A
+VREF, so that 3/8 of N0's current, three times the first copy's, holds the
+start-up off against its pull-up. Where the pull-up sources most and N0
+carries least (ff, -40 C, 1.98 V, high resistors) the first copy alone
+sinks only 1.02 times what the pull-up sources (op bench). There PSRR at
+mid code is 49.9 dB or more on 40 fixed-seed mismatch samples, both at the
+operating point and from a transient after a 10 us supply ramp (rows
+psrr_release_mismatch and psrr_ramp_release_mismatch, ``make release-mc``,
+which CI runs). A
 load clamp holds N0 to twice the current density of the OTA's load while the
 tail charges, so that OUT cannot run ahead of the loop, and a collapse clamp
 holds OUT within an lvt threshold of VG, so that OUT cannot wind up while the

@@ -1343,7 +1343,13 @@ Fix
   VREF up (rows startup_release_block and startup_hold_block).
 
   With every leaf extracted the row psrr_release_mismatch gives 49.9 to
-  50.9 dB over the 40 samples. The hold also keeps the injector off through
+  50.9 dB over the 40 samples. Since the hold latches, the operating point
+  of that row could settle in a state that a power-up never reaches, so a
+  second row, psrr_ramp_release_mismatch, reads the same rejection from a
+  4 ms transient after a 10 us supply ramp on the same 40 samples: 49.9 to
+  50.9 dB as well. With the hold switch's gate on VSS (a scratch copy with
+  the planted patch) both rows missed on 11 of the 40 samples, at 2.07 and
+  2.10 dB at worst. The hold also keeps the injector off through
   dips of middle depth, so the dip peaks at the cold crossings of 1.98 V
   fell from 1.362 and 1.338 V to 1.283 and 1.246 V, and the return at
   ss_cold_low_passives_low from 20.66 to 20.55 us (crossings run). The return

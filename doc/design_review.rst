@@ -624,5 +624,5 @@ errors.
        resistors: 6 of 40 samples under 45 dB.
      - serious
      - A hold copy of N0, switched in by VREF, triples the release margin.
-     - psrr_release_mismatch (49.9 dB); startup_hold_block and its planted
-       fault.
+     - psrr_release_mismatch and psrr_ramp_release_mismatch (49.9 dB);
+       startup_hold_block and its planted fault.

@@ -21,6 +21,7 @@ SHOWN = {
     "tc": ["tc_ppm", "vref_27c_v"],
     "latch": ["vref_v"],
     "psrr": ["vref_op_v", "psrr_1k_db"],
+    "psrr_ramp": ["vref_v", "psrr_1k_db"],
     "loop": ["dc_gain_db", "crossover_khz", "pm_deg"],
     "trim": ["span_pct", "step_max_pct", "step_min_pct"],
     "selftrim": ["code", "error_pct", "done_us", "settle_us", "settle_margin_us"],
@@ -106,8 +107,11 @@ def document(corners, results, rows, command, title="Crossings run", intro=CROSS
            f"``{command}``."] + intro + [""]
     sampled = sorted({(bench, corner) for bench, corner, at, _ in results if at.endswith("mismatch")})
     if sampled:
-        out += [" ".join(f"The bench {bench} also ran on fixed-seed mismatch samples at {corner}." for bench, corner in sampled)
-                + " Its table gives their lowest and highest figures and their sigma.", ""]
+        places = sorted({corner for _, corner in sampled})
+        benches = sorted({bench for bench, _ in sampled})
+        out += [f"Also run on fixed-seed mismatch samples at {' and '.join(places)}: the bench"
+                f"{'es' if len(benches) > 1 else ''} {' and '.join(benches)}, whose tables give the"
+                " samples' lowest and highest figures and their sigma.", ""]
 
     out += [heading, "-" * len(heading), ""]
     out += table([heading.lower().rstrip("s"), "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],

@@ -80,6 +80,38 @@ def release_ratio(times, out, inject, n0, start, threshold=1e-9):
     raise ValueError("the injector never turned on: the sweep ends before the chain wins")
 
 
+# SUPPLY RIPPLE
+
+def tone_amplitude(times, values, frequency):
+    """Amplitude of one tone in a sampled curve over whole periods, mean removed."""
+    span = times[-1] - times[0]
+    periods = round(span * frequency)
+    if periods < 1 or abs(span * frequency - periods) > 0.01:
+        raise ValueError("the curve does not hold a whole number of the tone's periods")
+    mean = sum(values) / len(values)
+    sines = [(v - mean) * math.sin(2 * math.pi * frequency * t) for t, v in zip(times, values)]
+    cosines = [(v - mean) * math.cos(2 * math.pi * frequency * t) for t, v in zip(times, values)]
+    in_phase = sum((times[k] - times[k - 1]) * (sines[k] + sines[k - 1]) / 2 for k in range(1, len(times)))
+    quadrature = sum((times[k] - times[k - 1]) * (cosines[k] + cosines[k - 1]) / 2 for k in range(1, len(times)))
+    return 2 * math.hypot(in_phase, quadrature) / span
+
+
+def ripple_rejection_db(times, vdd, vref, start, stop, frequency=1e3, minimum_v=1.0):
+    """Supply rejection at one tone from the supply's and VREF's curves between start and stop."""
+    window = [k for k, t in enumerate(times) if start <= t <= stop]
+    if len(window) < 2 or times[-1] < stop:
+        raise ValueError("the run ends before the window does")
+    t = [times[k] for k in window]
+    level = sum(vref[k] for k in window) / len(window)
+    if level < minimum_v:
+        raise ValueError(f"VREF sits at {level:.3f} V: the core is not running")
+    supply = tone_amplitude(t, [vdd[k] for k in window], frequency)
+    output = tone_amplitude(t, [vref[k] for k in window], frequency)
+    if supply <= 0 or output <= 0:
+        raise ValueError("no tone on the supply or on VREF")
+    return 20 * math.log10(supply / output), level
+
+
 # SUPPLY DIPS
 
 def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v=1.0):
@@ -279,11 +311,12 @@ def selftrim_figures(times, vref, done, latch, bits, target_v=1.2, tail=20e-6, b
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim", "selftrim", "release"])
+    parser.add_argument("figure", choices=["tc", "startup", "supply", "step", "loop", "trim", "selftrim", "release", "ripple"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-end", type=float, default=10e-6)
     parser.add_argument("--start", type=float, default=60e-6)
     parser.add_argument("--dwell", type=float, default=10e-6)
+    parser.add_argument("--stop", type=float, default=4e-3)
     parser.add_argument("--file", help="the curve to read, where it is not the bench's own name")
     parser.add_argument("--settled", type=float, default=0.98,
                         help="share of the final supply above which a dip has ended")
@@ -315,6 +348,10 @@ def main(argv=None):
         rel, rel_v = release_ratio(times, out, [-i for i in i_rel], n0, args.start)
         hold, hold_v = release_ratio(times, out, [-i for i in i_hold], n0, args.start)
         figures = {"release_ratio": rel, "release_out_v": rel_v, "hold_ratio": hold, "hold_out_v": hold_v}
+    elif args.figure == "ripple":
+        times, (vdd, vref) = read_columns(folder / "psrr_ramp.txt", 2)
+        rejection, level = ripple_rejection_db(times, vdd, vref, args.start, args.stop)
+        figures = {"psrr_1k_db": rejection, "vref_v": level}
     elif args.figure == "selftrim":
         times, (vref, done, latch, *bits) = read_columns(folder / "selftrim.txt", 8)
         figures = selftrim_figures(times, vref, done, latch, bits)

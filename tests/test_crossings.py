@@ -50,7 +50,7 @@ def test_mismatch_table_shows_the_spread():
     results, rows = parse_log((CASES / "crossings_mismatch_log.txt").read_text(), "log")
     text = document(corners, results, rows, "make crossings")
     assert "1.7836 to 49.796 (sigma 13.8)" in text
-    assert "The bench psrr also ran on fixed-seed mismatch samples at ff_cold_high_passives_high." in text
+    assert "Also run on fixed-seed mismatch samples at ff_cold_high_passives_high: the bench psrr," in text
 
 
 def test_garbled_mismatch_figure_fails():

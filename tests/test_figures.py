@@ -148,6 +148,68 @@ def test_release_ratio_refuses_a_run_that_ends_before_out_is_lowered():
         figures.release_ratio(times, out, inject, n0, 50e-6)
 
 
+# SUPPLY RIPPLE
+
+def rippled(gain, stop=4e-3, step=1e-6, level=1.2, supply=1.98):
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    vdd = [supply + 2e-3 * math.sin(2 * math.pi * 1e3 * t) for t in times]
+    vref = [level + gain * 2e-3 * math.sin(2 * math.pi * 1e3 * t + 0.7) for t in times]
+    return times, vdd, vref
+
+
+@pytest.mark.parametrize("rejection_db", [3.0, 45.0, 60.0])
+def test_ripple_rejection_of_a_known_gain(rejection_db):
+    times, vdd, vref = rippled(10 ** (-rejection_db / 20))
+    found, level = figures.ripple_rejection_db(times, vdd, vref, 2e-3, 4e-3)
+    assert found == pytest.approx(rejection_db, abs=0.01)
+    assert level == pytest.approx(1.2, abs=1e-6)
+
+
+def test_ripple_rejection_refuses_a_core_that_is_off():
+    times, vdd, vref = rippled(0.01, level=0.05)
+    with pytest.raises(ValueError):
+        figures.ripple_rejection_db(times, vdd, vref, 2e-3, 4e-3)
+
+
+def test_ripple_rejection_refuses_a_run_shorter_than_its_window():
+    times, vdd, vref = rippled(0.01, stop=3e-3)
+    with pytest.raises(ValueError):
+        figures.ripple_rejection_db(times, vdd, vref, 2e-3, 4e-3)
+
+
+def test_tone_amplitude_refuses_a_part_period():
+    times, vdd, _ = rippled(0.01, stop=1.5e-3)
+    with pytest.raises(ValueError):
+        figures.tone_amplitude(times, vdd, 1e3)
+
+
+# REPLICAS IN THE BENCHES
+
+def devices(path, names):
+    """Model, W and L of each named instance line of a netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in names:
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+            found[fields[0]] = (model, sizes["w"], sizes["l"])
+    return found
+
+
+def test_op_bench_replicas_match_the_start_up():
+    leaf = devices(ROOT / "spice" / "samref_startup.spice", [f"xpu{k}" for k in range(1, 9)] + ["xns"])
+    bench = devices(ROOT / "benches" / "op.sp", [f"xrc{k}" for k in range(1, 9)] + ["xrsc"])
+    assert [bench[f"xrc{k}"] for k in range(1, 9)] == [leaf[f"xpu{k}"] for k in range(1, 9)]
+    assert bench["xrsc"] == leaf["xns"]
+
+
+def test_release_bench_replica_matches_n0():
+    leaf = devices(ROOT / "spice" / "samref_ota_load.spice", ["xn0"])
+    bench = devices(ROOT / "benches" / "startup_release.sp", ["xn0"])
+    assert bench["xn0"] == leaf["xn0"]
+
+
 # SUPPLY DIPS
 
 def dipped_supply(dips, vdd=1.8, stop=260e-6, step=20e-9, edge=1e-6, hold=10e-6):

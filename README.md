@@ -130,8 +130,9 @@ tt, slow_cold and fast_hot as `signoff run signoff/samref.toml` runs them
 `make corners` gives too); *crossings* is `make crossings` (each
 bench once at eight crossings of the specification's ranges, PSRR at every
 code and the loop at codes 0, 16 and 31, and the psrr bench on 40 mismatch
-samples at ff_cold_high_passives_high; doc/crossings.rst); *release-mc* is
-that last run alone, which `make check` runs; *mismatch* is
+samples at ff_cold_high_passives_high, also from a transient after a
+supply ramp; doc/crossings.rst); *release-mc* is that last run alone,
+which `make check` runs; *mismatch* is
 the vref bench at tt with 100 samples (`make mc`; the figure below is that
 row's from `signoff run`); *budget* is `make budget-check`; *model* is the
 model bench (`python3 -m samref.model`, doc/model.rst) at each corner, from
@@ -153,7 +154,7 @@ judged at 27 C at each corner.
 | PSRR at 1 kHz, 2 pF, mid code (dB) | at least 45 | 52.3 | 47.2 | 50.7 | 46.5 (code 31) | corners, crossings (every code) |
 | PSRR at 1 kHz, codes 0, 28 and 31 (dB) | at least 45 (project row) | 52.2 | 47.0 (code 28) | 50.6 | 46.5 (code 31) | corners, crossings |
 | PSRR at 1 kHz, codes 0, 28 and 31, 1.62 V, 125 C (dB) | at least 45 (project row) | | 47.7 | 50.4 | 46.5 (code 31) | corners, crossings |
-| PSRR at 1 kHz, mid code, 40 mismatch samples at ff, -40 C, 1.98 V, high resistors (dB) | at least 45, every sample (project row) | | | | 49.9 to 50.9 | release-mc, crossings |
+| PSRR at 1 kHz, mid code, 40 mismatch samples at ff, -40 C, 1.98 V, high resistors; at the operating point and after a 10 us supply ramp (dB) | at least 45, every sample (project rows) | | | | 49.9 to 50.9; 49.9 to 50.9 | release-mc, crossings |
 | supply rejection at 100 kHz; 1 MHz, codes 0, 16, 28, 31 (dB) | | 15.5; 20.3 | 15.4; 19.7 | 16.6; 20.7 | | corners (psrr bench) |
 | loop phase margin, codes 0, 16, 31 (degrees) | at least 55 | 64.8 | 71.4 | 57.7 | 57.8 | corners, crossings |
 | loop crossover (kHz) | | 72 | 46 | 105 | | corners |
@@ -294,17 +295,18 @@ make check    # the tests: pytest, the start-up's release under mismatch, then s
 Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
-`make check`, which draws the layouts, runs `make release-mc` (under a
-minute) and then the ten configurations. CI runs past the 30 minutes it
-aims at: in a clean clone on this 8-core machine, with nothing else running,
+`make check`, which draws the layouts, runs `make release-mc` (1.3
+minutes with JOBS=8; `make check` uses the default JOBS=4) and then the ten
+configurations. CI runs past the 30 minutes it aims at: in a clean clone on this 8-core machine, with nothing else running,
 `.ci/run` took 65 minutes, the sign-off of samref 58 of them (42 for its
 rows, 16 for its six faults). The
 self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
 for the comparator's fault) and the model (about 9 minutes a run, most of it
 the comparator's 40 copies) are the longest. Other targets: `make layout`, `make views`, `make corners`,
-`make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench on
-40 mismatch samples at ff_cold_high_passives_high, where the start-up's
-release has its least margin), `make selftrim` (doc/selftrim.rst),
+`make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench
+and its transient after a supply ramp, psrr_ramp, on 40 mismatch samples at
+ff_cold_high_passives_high, where the start-up's release has its least
+margin), `make selftrim` (doc/selftrim.rst),
 `make trim-tc` (doc/trim_tc.rst), `make mc`, `make model`, `make seqparts`
 (the sequencer bench's parts, from the model's coefficients at tt),
 `make seq`, `make seq-flow`, `make plots` (the datasheet's plots),
@@ -344,7 +346,8 @@ tables in samref/data).
   sequence, by `python3 -m samref.dips`;
   benches/model_blocks.spice and model_core.spice are the model's block and
   core decks; benches/crossings.toml holds the crossings of the
-  specification's ranges and the release row under mismatch at one of them, and benches/trim_tc.toml and trim_tc.sp the
+  specification's ranges and the release rows under mismatch at one of
+  them, with their bench psrr_ramp.sp, and benches/trim_tc.toml and trim_tc.sp the
   transistor trim of `make trim-tc`.
 - layout/: the layout scripts (samref_layout.py and one a leaf), the
   centroid script and the view script.
