@@ -1,7 +1,7 @@
 # SAMREF: benches, generated netlists, layouts, sizing runs and the project's checks.
 # `make` runs every bench at the typical corner and prints its figures;
-# `make check` passes the tests (pytest, the start-up's release row under mismatch, then
-# signoff run on each configuration).
+# `make check` passes the tests (pytest, NPC around the drawn blocks' poly contacts, the
+# start-up's release row under mismatch, then signoff run on each configuration).
 
 # The project's Python, a venv with the pinned packages; the benches' post
 # scripts call python3 from PATH, so the venv goes first there too
@@ -27,7 +27,7 @@ ALL_CODES = $(shell seq -s, 0 31)
 # Crossings of the specification's ranges (benches/crossings.toml)
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ss_cold_low_passives_low,ss_hot_low_passives_low,ff_hot_high_passives_high,ff_cold_high_passives_high
 
-.PHONY: venv all netlists layout views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings release-mc trim-mc selftrim clean
+.PHONY: venv all netlists layout npc views plots model seqparts seq seq-flow test check tcnull budget budget-check gmid corners mc crossings release-mc trim-mc selftrim clean
 
 all: venv netlists layout
 	$(SIGNOFF) sim signoff/samref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
@@ -55,6 +55,11 @@ layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(DRAWERS) spice/samref_res.py | venv
 	$(PYTHON) layout/samref_layout.py --out build/layout
+
+# NPC around every poly contact of the drawn blocks (the kit's licon.15), which the
+# KLayout deck of signoff's DRC holds only inside the core area
+npc: layout
+	$(PYTHON) layout/npc_enclosure.py $(LAYOUTS)
 
 views: layout
 	$(PYTHON) layout/views.py --layouts build/layout --out doc
@@ -91,11 +96,12 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The tests first, so that the drift tests read the committed netlists; then the
-# netlists are typed out again from their scripts, the layouts drawn, the
-# start-up's release row run under mismatch at its crossing, and every
-# configuration run.
+# netlists are typed out again from their scripts, the layouts drawn and their poly
+# contacts' NPC checked, the start-up's release row run under mismatch at its
+# crossing, and every configuration run.
 check: test
 	$(MAKE) --always-make netlists layout PYTHON=$(PYTHON)
+	$(PYTHON) layout/npc_enclosure.py $(LAYOUTS)
 	@echo "Open items, signoff/pending:"; cat signoff/pending
 	$(MAKE) release-mc PYTHON=$(PYTHON)
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

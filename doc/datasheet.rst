@@ -490,7 +490,9 @@ Drawn blocks
 
 Every leaf is drawn, and each passes DRC in Magic and KLayout and LVS in
 netgen on its own configuration, with its row simulated on the extracted
-leaf (source: layout). The area is the leaf's bounding box.
+leaf (source: layout). Each also passes the project's check of the kit's
+licon.15, NPC 0.1 um around every poly contact (`make npc`), which the DRC of
+that run does not hold outside the core area. The area is the leaf's bounding box.
 
 =================  ==========================================  ==============  ======================  ==========
 Block              Row                                         Limit           tt / slow_cold /        Area (um2)

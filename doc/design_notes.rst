@@ -1374,3 +1374,26 @@ Fix
   - The hold copy at an eighth of N0 (W 3.3): 20.7 us to return, but a hold
     margin of 2 instead of 3 at ff_cold_high_passives_high, by the copies'
     widths.
+
+64. NPC short of the comparator's gate contacts on its 0.35 um gates
+--------------------------------------------------------------------
+
+What failed
+  The kit's licon.15 asks NPC to enclose every poly contact by 0.1 um. In
+  the drawn comparator NPC was as wide as the gate, so on each of its 24
+  gates of 0.35 um it reached 0.09 um past the 0.17 um contact on two sides:
+  48 places, found outside the project with KLayout. signoff's DRC passed
+  the layout: its KLayout deck holds NPC's enclosure of poly contacts only
+  inside the core area, and its Magic run found no error.
+
+Cause
+  The gate contact's NPC was drawn over the gate's length alone, which is
+  wide enough for gates of 0.37 um and longer.
+
+Fix
+  NPC over a gate contact is at least 0.37 um wide, centred on the contact.
+  The extracted netlist of the comparator is unchanged (``signoff extract``
+  before and after), so its rows stand. layout/npc_enclosure.py checks
+  licon.15 on every drawn leaf in ``make check`` (``make npc``), and the
+  comparator's planted fault cmp_npc_as_wide_as_gate, NPC as wide as the
+  gate again, is caught by it in the comparator's sign-off fault run.

@@ -626,3 +626,11 @@ errors.
      - A hold copy of N0, switched in by VREF, triples the release margin.
      - psrr_release_mismatch and psrr_ramp_release_mismatch (49.9 dB);
        startup_hold_block and its planted fault.
+   * - 21. NPC enclosed the comparator's contacts on its 0.35 um gates by
+       0.09 um, against 0.1 um in the kit's licon.15, in 48 places; signoff's
+       DRC does not hold that rule outside the core area.
+     - serious (a rule of the kit)
+     - NPC over a gate contact is at least 0.37 um wide (design notes, "NPC
+       short of the comparator's gate contacts on its 0.35 um gates").
+     - ``make npc`` in ``make check`` (layout/npc_enclosure.py, every drawn
+       leaf); the comparator's planted fault cmp_npc_as_wide_as_gate.

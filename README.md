@@ -188,7 +188,9 @@ judged at 27 C at each corner.
 
 The drawn leaves, each from `signoff run` on its own configuration (DRC in
 Magic and KLayout, LVS in netgen, the rows simulated on the extracted leaf,
-without mismatch unless a row says otherwise). The area is signoff's figure,
+without mismatch unless a row says otherwise). Every leaf also passes the
+project's check of NPC around its poly contacts (the kit's licon.15, `make
+npc`), which signoff's DRC does not hold. The area is signoff's figure,
 the leaf's bounding box. The centroid offset (at most 0.01 um) and the second
 moment (the largest difference between the groups' mean squared distances
 from their common centroid, at most the bound given) are read from the drawn
@@ -226,7 +228,9 @@ sense copy's gate, the hold switch's gate and the reset's release gate on
 VSS, are caught by its rows. samref_cmp also holds its noise (236, 198 and 296 uVrms a decision,
 an estimate from .noise), VREF's error against its source at the latch
 instant (at most 12 uV; the latch's kickback after the edge is not included)
-and its supply current (at most 6.57 uA on, 0.108 nA off at tt). The leaves take
+and its supply current (at most 6.57 uA on, 0.108 nA off at tt), and its
+planted slip cmp_npc_as_wide_as_gate, NPC over each gate contact only as wide as
+the gate, is caught by the project's NPC check. The leaves take
 37,668 um2, over the 30,000 um2 that the core alone was aimed at, because the
 comparator had to be drawn mirror-symmetric (design notes, "The drawn
 comparator decided 1 over the whole staircase"). The leaves are not yet
@@ -295,14 +299,15 @@ make check    # the tests: pytest, the start-up's release under mismatch, then s
 Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
-`make check`, which draws the layouts, runs `make release-mc` (1.3
+`make check`, which draws the layouts, checks NPC around their poly contacts
+(`make npc`), runs `make release-mc` (1.3
 minutes with JOBS=8; `make check` uses the default JOBS=4) and then the ten
 configurations. CI runs past the 30 minutes it aims at: in a clean clone on this 8-core machine, with nothing else running,
 `.ci/run` took 65 minutes, the sign-off of samref 58 of them (42 for its
 rows, 16 for its six faults). The
 self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
 for the comparator's fault) and the model (about 9 minutes a run, most of it
-the comparator's 40 copies) are the longest. Other targets: `make layout`, `make views`, `make corners`,
+the comparator's 40 copies) are the longest. Other targets: `make layout`, `make npc`, `make views`, `make corners`,
 `make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench
 and its transient after a supply ramp, psrr_ramp, on 40 mismatch samples at
 ff_cold_high_passives_high, where the start-up's release has its least
@@ -323,7 +328,14 @@ tables in samref/data).
   library), which the self-trim bench uses, and the sky130A kit under
   `$PDK_ROOT`.
 - Magic, netgen and KLayout, which `signoff run` calls for DRC, LVS and
-  extraction of the drawn blocks.
+  extraction of the drawn blocks. The KLayout deck of its DRC holds NPC's
+  enclosure of poly contacts only inside the core area, and its Magic run
+  passes gate contacts that NPC encloses by 0.09 um (the comparator's planted
+  fault cmp_npc_as_wide_as_gate).
+  `make check` (and `make npc`) therefore runs the project's own check of the
+  kit's licon.15, NPC 0.1 um around every poly contact, on every drawn leaf
+  (layout/npc_enclosure.py). It is the project's check, not signoff's, and it
+  checks that rule alone.
 - Icarus Verilog (the sequencer's benches), and Yosys and OpenROAD with
   OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's stock flow).
 - Python 3.11 with its venv module; the Makefile installs numpy, pytest,
@@ -350,7 +362,7 @@ tables in samref/data).
   them, with their bench psrr_ramp.sp, and benches/trim_tc.toml and trim_tc.sp the
   transistor trim of `make trim-tc`.
 - layout/: the layout scripts (samref_layout.py and one a leaf), the
-  centroid script and the view script.
+  centroid script, the check of NPC around poly contacts and the view script.
 - rtl/: the trim-search sequencer and its synchroniser, with the Icarus
   benches in rtl/tb/; flow/: the stock-flow script and its constraints.
 - samref/: the figures' measurements, the flow's slack check
