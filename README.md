@@ -293,7 +293,7 @@ samples in `make trim-tc`).
 
 ```
 make          # every bench at the typical corner, printing its figures
-make check    # the tests: pytest, the start-up's release under mismatch, then signoff run on each configuration in signoff/
+make check    # the tests: pytest, NPC around the drawn leaves' poly contacts, the start-up's release under mismatch, then signoff run on each configuration in signoff/
 ```
 
 Both set up what they use: the Makefile builds build/venv with the pinned
