@@ -101,7 +101,7 @@ test: venv
 # crossing, and every configuration run.
 check: test
 	$(MAKE) --always-make netlists layout PYTHON=$(PYTHON)
-	$(PYTHON) layout/npc_enclosure.py $(LAYOUTS)
+	$(MAKE) npc PYTHON=$(PYTHON)
 	@echo "Open items, signoff/pending:"; cat signoff/pending
 	$(MAKE) release-mc PYTHON=$(PYTHON)
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

@@ -142,10 +142,10 @@ def draw_mos(frame, x0, device, rail_net, rail_v, stubs):
     gx = x0 + STRIP
     centre = gx + length / 2
     frame.box("poly", gx, -0.75, gx + length, w + 0.13)
-    # NPC reaches 0.1 um past the contact on every side (the kit's licon.15), wider than a
-    # gate shorter than 0.37 um
-    reach = max(length, 0.17 + 2 * 0.1) / 2
-    frame.box("npc", min(gx, centre - reach), -0.72, max(gx + length, centre + reach), -0.35)
+    # NPC 0.1 um past the 0.17 um contact on every side (the kit's licon.15): wider than
+    # a gate shorter than 0.37 um
+    half = max(length, 0.37) / 2
+    frame.box("npc", centre - half, -0.72, centre + half, -0.35)
     frame.box("li1", gx + 0.02, -0.70, gx + length - 0.02, -0.37)
     if length >= 0.5:
         frame.cuts("licon", gx + 0.1, -0.62, gx + length - 0.1, -0.45, 0.17, 0.34)

@@ -53,6 +53,13 @@ def test_contact_short_on_one_side_is_a_miss(tmp_path, capsys):
     assert "licon.15: NPC encloses a poly contact by less than 0.1 um in 1 place " in capsys.readouterr().out
 
 
+def test_npc_edge_on_the_contact_edge_is_a_miss(tmp_path):
+    cell = gdstk.Cell("top")
+    gate_contact(cell, 0, 0.1, 0.0)
+    path = write(tmp_path, [cell])
+    assert len(npc_enclosure.misses(path)[2]) == 1
+
+
 def test_contact_without_npc_is_a_miss(tmp_path):
     cell = gdstk.Cell("top")
     gate_contact(cell, 0, 0.1, 0.1, npc=False)
