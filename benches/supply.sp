@@ -23,7 +23,11 @@ cload vref 0 2p
 .control
 set num_threads=1
 save v(vref) v(vdd)
-tran 20n $&stop uic
+* Longest step 50 ns; without one, ngspice holds every step to the 20 ns print
+* step. Over the twelve runs at the three corners, the return times came within
+* 0.04 us and the peaks within 0.4 mV of runs held to 20 ns steps; 100 ns moved
+* a return by up to 0.2 us.
+tran 20n $&stop 0 50n uic
 wrdata supply.txt v(vdd) v(vref)
 .endc
 .end

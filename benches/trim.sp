@@ -31,7 +31,10 @@ cload vref 0 2p
 .control
 set num_threads=1
 save v(vref)
-tran 20n 700u
+* Each level is read 1 us before its code ends, where VREF has settled, so a
+* longest step of 200 ns serves; without one, ngspice holds every step to the
+* 20 ns print step
+tran 20n 700u 0 200n
 wrdata trim.txt v(vref)
 .endc
 .end

@@ -31,7 +31,10 @@ evref rep_vref 0 vref 0 1
 .control
 set num_threads=1
 save v(vref) i(vsup) i(vrep) i(eout) i(eda) i(evg) i(evref)
-tran 20n 200u
+* The figures are means over the last 20 us, long after the core has settled,
+* so a longest step of 500 ns serves; without one, ngspice holds every step to
+* the 20 ns print step
+tran 20n 200u 0 500n
 meas tran vref_v avg v(vref) from=180u to=200u
 meas tran isup avg i(vsup) from=180u to=200u
 meas tran i_vdd avg i(vrep) from=180u to=200u

@@ -1397,3 +1397,53 @@ Fix
   licon.15 on every drawn leaf in ``make check`` (``make npc``), and the
   comparator's planted fault cmp_npc_as_wide_as_gate, NPC as wide as the
   gate again, is caught by it in the comparator's sign-off fault run.
+
+65. CI ran past its two hours
+-----------------------------
+
+What failed
+  CI did not finish within its 7,200 s. On this machine, beside each other
+  in the sign-off of samref, the self-trim runs had not finished after their
+  40 minutes and the model's after its 30, and a lone ``make release-mc``
+  took 2.6 minutes where it had taken 1.3.
+
+Cause
+  The machine runs the same work about twice as slowly as when CI was last
+  timed, and most of that work was spent where it bought nothing:
+
+  - ngspice holds every step of a transient to its print step unless the deck
+    gives a longest step. The vref, trim and supply benches printed at 20 ns,
+    so runs of 200 us to 2.3 ms took 10,000 to 115,000 steps, most of them
+    where VREF had long settled. The vref bench runs 103 times in the
+    sign-off, for its 100 mismatch samples.
+  - The model bench runs once for each corner of its rows, at the corner's
+    own temperature and at 27 C. Every deck of the model sets its own
+    temperature, so the two runs at a corner simulated the same decks: half
+    of its runs, each about 25 minutes with three ngspice runs at a time, were
+    repeats.
+  - ngspice's default solver factors the whole circuit's matrix more slowly
+    than KLU, its solver for circuit matrices.
+
+Fix
+  - Longest steps: 500 ns in the vref bench, 200 ns in the trim bench and
+    50 ns in the supply bench, each with its reason in the deck. Against
+    runs held to 20 ns, the vref bench's 100 mismatch samples at tt gave
+    each sample's VREF within 1 uV and its supply current within 2 pA
+    (sigma/mean 0.0053902 both); the trim bench's span and steps at the
+    three corners came within 0.00013% of VREF; and over the supply bench's twelve runs the
+    return times came within 0.04 us and the peaks within 0.4 mV. A longest
+    step of 100 ns moved a return by up to 0.2 us, so the supply bench keeps
+    50 ns.
+  - The return time after a dip is read where VREF crosses into its band,
+    interpolated between the last sample outside it and the next, rather
+    than at that last sample, so it no longer moves with the step.
+  - The model stores its characterisation beside its run folders, under a
+    digest of the header without its comments and .temp lines, the netlist
+    and the model's sources; a run at the same corner and another
+    temperature waits for it and reads it. The store lasts one sign-off run,
+    since the sign-off empties its folders at the start.
+  - signoff/samref.toml gives ngspice ``klu`` for every simulation of the
+    whole circuit: a comparator deck of the model took 110 s against 137 s,
+    with the same decisions, and the self-trim at tt finished in 25 minutes
+    beside seven other runs, where the default solver's run had not finished
+    after 40.

@@ -40,8 +40,8 @@ SELFTRIM_INTRO = [
     "The self-trim bench ran once at each corner below, trimmed at 27 C, without",
     "mismatch, with every drawn leaf extracted from its layout and an estimate of",
     "the wiring between the leaves. The rows are those of signoff/samref.toml,",
-    "which CI holds at tt alone because a run takes about 12 minutes; here they",
-    "are judged at every corner.",
+    "which CI holds at tt alone because each run is one of its longest; here",
+    "they are judged at every corner.",
 ]
 
 

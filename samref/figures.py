@@ -121,9 +121,12 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
     where it is back above it. The peak is the highest VREF from the start of
     the dip to the start of the next one (or the end of the run), and the return
     time runs from the end of the dip until VREF stays within band of its final
-    value. A window that ends outside the band counts whole, and so does every
-    window of a run whose VREF ends under minimum_v: the core is off at its end,
-    and its final value is no level to return to.
+    value: to where the curve crosses into the band after its last sample
+    outside it, interpolated between that sample and the next, so that the
+    figure does not move with the simulator's step. A window that ends outside
+    the band counts whole, and so does every window of a run whose VREF ends
+    under minimum_v: the core is off at its end, and its final value is no level
+    to return to.
     """
     if len(times) != len(vdd) or len(times) != len(vref):
         raise ValueError("the supply and VREF curves differ in length")
@@ -155,15 +158,20 @@ def supply_dips(times, vdd, vref, settled=0.98, band=0.01, tail=10e-6, minimum_v
         end = edges[number + 2] if number + 2 < len(edges) else len(times)
         back = times[rise]
         window = times[end - 1] - back
-        outside = [times[index] for index in range(rise, end) if abs(vref[index] - final) > band * final]
+        limit = band * final
+        outside = [index for index in range(rise, end) if abs(vref[index] - final) > limit]
         if not running:
             settle = window
         elif not outside:
             settle = 0.0
-        elif outside[-1] >= times[end - 1]:
+        elif outside[-1] == end - 1:
             settle = window
         else:
-            settle = outside[-1] - back
+            index = outside[-1]
+            above = abs(vref[index] - final) - limit
+            below = limit - abs(vref[index + 1] - final)
+            crossing = times[index] + (times[index + 1] - times[index]) * above / (above + below)
+            settle = crossing - back
         dips.append({"vdd_min_v": min(vdd[fall:rise]),
                      "peak_v": max(vref[fall:end]),
                      "return_us": settle * 1e6})

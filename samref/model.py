@@ -1,5 +1,7 @@
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -250,9 +252,14 @@ def level_job(work, header, netlist, code):
     return code, table[0, 0]
 
 
+# ngspice's KLU, which the sign-off's header may select, has no noise analysis, so
+# the noise decks go back to its default solver after the header
+NOISE_SOLVER = ".option sparse"
+
+
 def noise_job(work, header, netlist):
     folder = work / "noise"
-    head = deck_head("SAMREF error model, output noise and output time constant", header, netlist)
+    head = deck_head("SAMREF error model, output noise and output time constant", header, netlist) + [NOISE_SOLVER]
     lines = head + [f".include {OTA}", f".include {CORE}", "vsup vdd 0 dc {vdd} ac 1", "cload vref0 0 2p",
                     "iz 0 vref0 dc 0 ac 1"]
     lines += core_instance(MID_CODE)
@@ -985,7 +992,7 @@ def cmp_noise_deck(text, header, netlist):
                 continue
             line = f".include {target}"
         body.append(line)
-    return "\n".join(deck_head(lines[0], header, netlist) + body) + "\n"
+    return "\n".join(deck_head(lines[0], header, netlist) + [NOISE_SOLVER] + body) + "\n"
 
 
 def cmp_noise_job(work, header, netlist):
@@ -1119,6 +1126,48 @@ def characterise(work, header, netlist, jobs):
     }
 
 
+# RUNS THAT DIFFER ONLY IN TEMPERATURE
+# Every deck of the characterisation sets its own temperature after the header,
+# so a corner's temperature enters none of them: the sign-off's runs at a corner
+# and at the same corner with temp=27 simulate the same decks. The first of them
+# to take the lock simulates, and the others read its coefficients. The store lies
+# beside the run folders, which the sign-off empties at the start of every run.
+
+def characterisation_key(header, netlist):
+    """A digest of what the characterisation reads: the header without its comments and .temp lines, the netlist,
+    this module and the files of benches/ and spice/."""
+    digest = hashlib.sha256()
+    kept = [line for line in pathlib.Path(header).read_text().splitlines()
+            if not line.lstrip().lower().startswith(".temp") and not line.startswith("*")]
+    digest.update("\n".join(kept).encode())
+    digest.update(pathlib.Path(netlist).read_bytes())
+    sources = [pathlib.Path(__file__).resolve()]
+    sources += sorted(path for folder in ("benches", "spice") for path in (ROOT / folder).iterdir() if path.is_file())
+    for path in sources:
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_characterisation(work, header, netlist, jobs):
+    store = work.parent / ".characterisations"
+    store.mkdir(parents=True, exist_ok=True)
+    key = characterisation_key(header, netlist)
+    saved = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.is_file():
+            stored = json.loads(saved.read_text())
+            print(f"model: coefficients of the run in {stored['folder']}, whose header differs from this run's "
+                  "only in comments and .temp lines", file=sys.stderr)
+            return stored["coefficients"]
+        coefficients = characterise(work, header, netlist, jobs)
+        partial = saved.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(work), "coefficients": coefficients}))
+        partial.replace(saved)
+    return coefficients
+
+
 def figures(coefficients, result, vtrim_sigma_mv):
     levels = numpy.array(coefficients["levels"])
     steps = numpy.diff(levels[:, INDEX_27])
@@ -1204,8 +1253,8 @@ def main(argv=None):
                 if not getattr(args, name):
                     raise ModelError(f"no --{name} (or its SIGNOFF_ variable)")
             work = pathlib.Path(args.work).resolve()
-            coefficients = characterise(work, pathlib.Path(args.header).resolve(),
-                                        pathlib.Path(args.netlist).resolve(), args.jobs)
+            coefficients = shared_characterisation(work, pathlib.Path(args.header).resolve(),
+                                                   pathlib.Path(args.netlist).resolve(), args.jobs)
             coefficients["corner"] = os.environ.get("SIGNOFF_CORNER", "")
             (work / "model_coefficients.json").write_text(json.dumps(coefficients, indent=1))
         if args.save:

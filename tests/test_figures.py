@@ -249,6 +249,16 @@ def test_supply_dips_peak_and_return_of_known_bumps():
         assert dip["return_us"] == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("step", [20e-9, 200e-9, 1e-6])
+def test_supply_dip_return_does_not_move_with_the_step(step):
+    # The return crosses into the band between samples; it is read where it crosses, to well under a step
+    times, vdd, vref = dipped_supply([(100e-6, 0.0, 0.1, 4e-6)], stop=180e-6, step=step)
+    dips, _ = figures.supply_dips(times, vdd, vref)
+    late = 1e-6 * 0.02
+    expected = (4e-6 * math.log(0.1 / 0.012) + late) * 1e6
+    assert dips[0]["return_us"] == pytest.approx(expected, abs=0.05 + step * 1e6 / 20)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_supply_figures_take_the_worst_dip_in_either_order(order):
     bumps = [(0.3, 2e-6), (0.1, 6e-6)][::order]

@@ -203,3 +203,53 @@ def test_errors_held_over_temperature_give_the_old_model_s_tc(tmp_path):
     rng = numpy.random.default_rng(model.SEED)
     moving = model.vref_curves(coefficients, model.draw_devices(coefficients, 3000, rng))
     assert moving == pytest.approx(held, abs=1e-12)
+
+
+# RUNS THAT DIFFER ONLY IN TEMPERATURE
+
+def write_run(folder, temperature, model_line=".include /kit/tt.spice"):
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* tt temp={temperature}\n{model_line}\n.option seed=1\n.temp {temperature}\n")
+    (folder / "cells.spice").write_text(".subckt samref_pnp a b\n.ends\n")
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def test_characterisation_key_leaves_out_comments_and_temperature(tmp_path):
+    at_27 = model.characterisation_key(*write_run(tmp_path / "tt_temp_27", 27))
+    at_125 = model.characterisation_key(*write_run(tmp_path / "tt_125", 125))
+    other_models = model.characterisation_key(*write_run(tmp_path / "ss", 27, ".include /kit/ss.spice"))
+    assert at_27 == at_125
+    assert other_models != at_27
+
+
+def test_characterisation_key_follows_the_netlist(tmp_path):
+    header, netlist = write_run(tmp_path / "tt", 27)
+    before = model.characterisation_key(header, netlist)
+    netlist.write_text(".subckt samref_pnp a b\nr1 a b 1k\n.ends\n")
+    assert model.characterisation_key(header, netlist) != before
+
+
+def test_runs_that_differ_only_in_temperature_simulate_once(tmp_path, monkeypatch):
+    calls = []
+
+    def characterise(work, header, netlist, jobs):
+        calls.append(work)
+        return {"levels": [[1.2]], "work": str(work)}
+
+    monkeypatch.setattr(model, "characterise", characterise)
+    first = model.shared_characterisation(tmp_path / "tt", *write_run(tmp_path / "tt", 27), 1)
+    second = model.shared_characterisation(tmp_path / "tt_temp_27", *write_run(tmp_path / "tt_temp_27", 27), 1)
+    third = model.shared_characterisation(tmp_path / "ss", *write_run(tmp_path / "ss", 27, ".include /kit/ss.spice"), 1)
+    assert calls == [tmp_path / "tt", tmp_path / "ss"]
+    assert second == first
+    assert third["work"] == str(tmp_path / "ss")
+
+
+def test_a_failed_characterisation_is_not_stored(tmp_path, monkeypatch):
+    def failing(work, header, netlist, jobs):
+        raise model.ModelError("ngspice exited with 1")
+
+    monkeypatch.setattr(model, "characterise", failing)
+    with pytest.raises(model.ModelError):
+        model.shared_characterisation(tmp_path / "tt", *write_run(tmp_path / "tt", 27), 1)
+    assert not list((tmp_path / ".characterisations").glob("*.json"))

@@ -270,8 +270,9 @@ d_cosim (wrapped by benches/samref_seq_cosim.sv, which makes the 4 MHz
 clock), from the supply ramp to DONE at 27 C, with VTRIM at 1.20155 V through
 1 kOhm. It prints the code found, VREF's error from 1.200 V after DONE, and
 the margin of the settle wait, read from VREF at the comparator's latch
-instants. A run takes about 12 minutes, so CI holds it at tt and on the
-fixed-seed mismatch samples of its row at tt; `make selftrim` runs it at the three corners and
+instants. A run takes about 25 minutes (CI's four runs took 26 minutes side
+by side in `signoff sim`, with four other runs beside them), so CI holds it at
+tt and on the fixed-seed mismatch samples of its row at tt; `make selftrim` runs it at the three corners and
 writes doc/selftrim.rst.
 
 `make trim-mc` runs the trim bench with 300 mismatch samples at tt and 40 at
