@@ -146,7 +146,7 @@ trim-mc: netlists layout
 	$(PYTHON) -m samref.trimmc build/trim_mc/tt/spec/trim build/trim_mc/slow_cold/spec/trim -o doc/trim_mc.rst || status=1; \
 	exit $$status
 
-# The self-trim at every corner, trimmed at 27 C, about 25 minutes a run (CI holds
+# The self-trim at every corner, trimmed at 27 C, about 20 minutes a run (CI holds
 # tt alone). doc/selftrim.rst is typed out from the log, misses too, and the
 # target then fails if a row was missed.
 selftrim: netlists layout

@@ -36,17 +36,17 @@ Rows
 - supply_current, met on the schematic: 13.87206 uA (at most 30) at ss_hot_low_passives_low; 8 values from 6.6652 to 13.872
 - vref_typical, met on the schematic: 1.196383 V (at least 1.194, at most 1.206) at ss_cold_low_passives_low; 8 values from 1.1964 to 1.1975
 - vref_corners, met on the schematic: 1.196383 V (at least 1.176, at most 1.224) at ss_cold_low_passives_low; 8 values from 1.1964 to 1.1975
-- startup_idle_current, met on the schematic: 0.2280805 uA (at most 0.3) at ff_cold_high; 8 values from 0.091899 to 0.22808
+- startup_idle_current, met on the schematic: 0.2280803 uA (at most 0.3) at ff_cold_high; 8 values from 0.091899 to 0.22808
 - latch_recovery, met on the schematic: 1.196382 V (at least 1.176, at most 1.224) at ss_cold_low_passives_low; 8 values from 1.1964 to 1.1975
 - startup_final, met on the schematic: 1.19638 V (at least 1.176, at most 1.224) at ss_cold_low_passives_low; 8 values from 1.1964 to 1.1975
 - startup_peak, met on the schematic: 1.26538 V (at most 1.32) at ss_hot_low_passives_low; 8 values from 1.2098 to 1.2654
-- supply_peak, met on the schematic: 1.29677 V (at most 1.32) at ss_hot_low_passives_low edge=1u hold=10u; 32 values from 1.2159 to 1.2968
-- supply_return, missed on the schematic: 20.5465 us (at most 20) at ss_cold_low_passives_low edge=1u hold=10u; 32 values from 11.27 to 20.547, 3 outside
+- supply_peak, met on the schematic: 1.29682 V (at most 1.32) at ss_hot_low_passives_low edge=1u hold=10u; 32 values from 1.2159 to 1.2968
+- supply_return, missed on the schematic: 20.5176 us (at most 20) at ss_cold_low_passives_low edge=1u hold=10u; 32 values from 11.257 to 20.518, 3 outside
 - supply_step_min, met on the schematic: 1.16182 V (at least 1.14) at ss_cold_high; 8 values from 1.1618 to 1.1972
 - supply_sweep_dips, met on the schematic: 17 dips (at least 17) at ss_hot_low edge=10n hold=10u; 32 values from 17 to 20
-- supply_sweep_depth, met on the schematic: -4.75608e-06 V (at least -0.01, at most 0.01) at ff_cold_high_passives_high edge=10n hold=10u; 32 values from -4.7561e-06 to 4.9983e-07
+- supply_sweep_depth, met on the schematic: -1.02469e-05 V (at least -0.01, at most 0.01) at ss_hot_low edge=10n hold=10u; 32 values from -1.0247e-05 to 7.6576e-09
 - supply_final, met on the schematic: 1.19638 V (at least 1.176, at most 1.224) at ss_cold_low_passives_low edge=10n hold=10u; 32 values from 1.1964 to 1.1975
-- off_current, missed on the schematic: 96.07351 nA (at most 10) at ff_hot_high_passives_high; 8 values from 1.4499 to 96.074, 2 outside
+- off_current, missed on the schematic: 96.07352 nA (at most 10) at ff_hot_high_passives_high; 8 values from 1.4499 to 96.074, 2 outside
 - enable_time, met on the schematic: 17.4553 us (at most 50) at ss_hot_low; 8 values from 10.114 to 17.455
 - enable_peak, met on the schematic: 1.25978 V (at most 1.32) at ff_hot_high_passives_high; 8 values from 1.211 to 1.2598
 - off_vref, met on the schematic: 0.009887695 mV (at most 50) at ss_hot_low; 8 values from 0.0004273 to 0.0098877
@@ -55,14 +55,14 @@ Rows
 - psrr_trim_ends_hot_low_supply, met on the schematic: 46.53843 dB (at least 45) at ss_cold_low_passives_low code=31.0 temp=125 vdd=1.62; 256 values from 46.538 to 54.751
 - phase_margin, met on the schematic: 57.8356 degrees (at least 55) at ss_hot_low_passives_low code=16.0; 24 values from 57.836 to 71.017
 - phase_margin_trim_ends, met on the schematic: 57.8356 degrees (at least 55) at ss_hot_low_passives_low code=16.0; 24 values from 57.836 to 71.017
-- trim_span, met on the schematic: 7.89433 % (at least 7.75) at ss_cold_low_passives_low temp=27; 8 values from 7.8943 to 8.0937
-- trim_step_max, met on the schematic: 0.263857 % (at most 0.3) at ff_hot_high_passives_high temp=27; 8 values from 0.26105 to 0.26386
-- trim_step_min, met on the schematic: 0.253649 % (at least 0.2) at ss_cold_low_passives_low temp=27; 8 values from 0.25365 to 0.25865
+- trim_span, met on the schematic: 7.89436 % (at least 7.75) at ss_cold_low_passives_low temp=27; 8 values from 7.8944 to 8.0937
+- trim_step_max, met on the schematic: 0.263865 % (at most 0.3) at ff_hot_high_passives_high temp=27; 8 values from 0.26107 to 0.26387
+- trim_step_min, met on the schematic: 0.253597 % (at least 0.2) at ss_cold_low_passives_low temp=27; 8 values from 0.2536 to 0.2587
 - psrr_1k, met on the schematic: 50.36913 dB (at least 45) at ff_cold_high_passives_high
 - psrr_trim_ends, met on the schematic: 49.92998 dB (at least 45) at ff_cold_high_passives_high code=31; 3 values from 49.93 to 51.021
 - psrr_trim_ends_hot_low_supply, met on the schematic: 49.62178 dB (at least 45) at ff_cold_high_passives_high code=0 temp=125 vdd=1.62; 3 values from 49.622 to 51.628
 - psrr_release_mismatch, met on the schematic: 49.88845 dB (at least 45) at ff_cold_high_passives_high code=16 sample 2; 40 values from 49.888 to 50.902
-- psrr_ramp_release_mismatch, met on the schematic: 49.8883 dB (at least 45) at ff_cold_high_passives_high sample 2; 40 values from 49.888 to 50.902
+- psrr_ramp_release_mismatch, met on the schematic: 49.8884 dB (at least 45) at ff_cold_high_passives_high sample 2; 40 values from 49.888 to 50.902
 
 Bench vref
 ----------
@@ -102,38 +102,38 @@ Bench supply
 ==========================  =================  ====  ======  ===========  =========  ============  ============
 crossing                    conditions         dips  peak_v  peak_dip_v   return_us  return_dip_v  vref_final_v
 ==========================  =================  ====  ======  ===========  =========  ============  ============
-ss_hot_low                  edge=10n hold=10u  17    1.2541  0.59984      19.758     0.89991       1.1966
-ss_hot_low                  edge=10n hold=50u  17    1.2531  0.7999       19.779     0.89991       1.1966
-ss_hot_low                  edge=1u hold=10u   17    1.2508  0.6          18.96      0.89999       1.1966
-ss_hot_low                  edge=1u hold=50u   17    1.2533  0.79999      18.964     0.2           1.1966
-ff_hot_low                  edge=10n hold=10u  17    1.2817  0.59984      12.826     -8.0041e-07   1.1968
-ff_hot_low                  edge=10n hold=50u  17    1.2784  0.59984      13.15      -6.224e-07    1.1968
-ff_hot_low                  edge=1u hold=10u   17    1.2718  0.7          12.49      1.772e-07     1.1968
-ff_hot_low                  edge=1u hold=50u   17    1.2741  0.6          12.79      6.1683e-09    1.1968
-ff_cold_high                edge=10n hold=10u  20    1.2448  1.4999       13.163     0.099909      1.1971
-ff_cold_high                edge=10n hold=50u  20    1.2445  1.4999       11.368     -1.0215e-06   1.1971
-ff_cold_high                edge=1u hold=10u   20    1.2448  1.4999       12.217     0.1           1.1971
-ff_cold_high                edge=1u hold=50u   20    1.2447  1.4999       11.481     -8.9322e-07   1.1971
-ss_cold_high                edge=10n hold=10u  20    1.245   1.4999       14.038     0.09982       1.1972
-ss_cold_high                edge=10n hold=50u  20    1.2785  -3.1084e-07  14.535     -3.1084e-07   1.1972
-ss_cold_high                edge=1u hold=10u   20    1.2466  1.4999       15.341     3.7609e-08    1.1972
-ss_cold_high                edge=1u hold=50u   20    1.2833  1.7938e-08   15.194     0.1           1.1972
-ss_cold_low_passives_low    edge=10n hold=10u  17    1.2767  0.99992      19.503     -4.5448e-07   1.1964
-ss_cold_low_passives_low    edge=10n hold=50u  17    1.2159  -1.3723e-06  20.264     -1.3723e-06   1.1964
-ss_cold_low_passives_low    edge=1u hold=10u   17    1.2369  1.2          20.547     7.1683e-10    1.1964
-ss_cold_low_passives_low    edge=1u hold=50u   17    1.2233  5.8005e-09   20.45      0.1           1.1964
-ss_hot_low_passives_low     edge=10n hold=10u  17    1.2958  0.69984      15.22      0.8999        1.1972
-ss_hot_low_passives_low     edge=10n hold=50u  17    1.2634  0.79985      16.358     0.19982       1.1972
-ss_hot_low_passives_low     edge=1u hold=10u   17    1.2968  0.7          14.43      2.7247e-07    1.1972
-ss_hot_low_passives_low     edge=1u hold=50u   17    1.2687  0.79999      15.392     0.3           1.1972
-ff_hot_high_passives_high   edge=10n hold=10u  20    1.2947  0.89984      11.612     0.99985       1.1975
-ff_hot_high_passives_high   edge=10n hold=50u  20    1.2941  0.89984      11.616     -2.8558e-06   1.1975
-ff_hot_high_passives_high   edge=1u hold=10u   20    1.2795  1.2999       11.27      4.9983e-07    1.1975
-ff_hot_high_passives_high   edge=1u hold=50u   20    1.2813  1.2999       11.51      4.5075e-08    1.1975
-ff_cold_high_passives_high  edge=10n hold=10u  20    1.2452  1.4999       13.536     0.29981       1.1975
-ff_cold_high_passives_high  edge=10n hold=50u  20    1.2455  1.4999       13.647     -3.0139e-07   1.1975
-ff_cold_high_passives_high  edge=1u hold=10u   20    1.2457  1.4999       13.175     2.4823e-08    1.1975
-ff_cold_high_passives_high  edge=1u hold=50u   20    1.2456  1.4999       13.75      1.1211e-08    1.1975
+ss_hot_low                  edge=10n hold=10u  17    1.2541  0.59984      19.759     0.8999        1.1966
+ss_hot_low                  edge=10n hold=50u  17    1.2526  0.79997      19.788     0.8999        1.1966
+ss_hot_low                  edge=1u hold=10u   17    1.251   0.6          18.955     0.89999       1.1966
+ss_hot_low                  edge=1u hold=50u   17    1.2528  0.79999      18.955     0.3           1.1966
+ff_hot_low                  edge=10n hold=10u  17    1.2814  0.59983      12.824     -1.0152e-05   1.1968
+ff_hot_low                  edge=10n hold=50u  17    1.2783  0.59983      13.155     -2.2193e-06   1.1968
+ff_hot_low                  edge=1u hold=10u   17    1.2718  0.7          12.492     -9.5091e-07   1.1968
+ff_hot_low                  edge=1u hold=50u   17    1.2741  0.6          12.799     -9.5754e-07   1.1968
+ff_cold_high                edge=10n hold=10u  20    1.2448  1.4999       13.086     0.09991       1.1971
+ff_cold_high                edge=10n hold=50u  20    1.2445  1.4999       11.458     -1.8312e-06   1.1971
+ff_cold_high                edge=1u hold=10u   20    1.245   1.4999       12.458     0.1           1.1971
+ff_cold_high                edge=1u hold=50u   20    1.2449  1.4999       11.562     -2.2151e-06   1.1971
+ss_cold_high                edge=10n hold=10u  20    1.245   1.4999       14.05      0.099809      1.1972
+ss_cold_high                edge=10n hold=50u  20    1.2788  -6.4703e-06  14.566     -6.4703e-06   1.1972
+ss_cold_high                edge=1u hold=10u   20    1.2468  1.4999       15.337     -1.0569e-06   1.1972
+ss_cold_high                edge=1u hold=50u   20    1.2835  -1.0569e-06  15.284     0.1           1.1972
+ss_cold_low_passives_low    edge=10n hold=10u  17    1.2767  0.99991      19.505     -2.8353e-06   1.1964
+ss_cold_low_passives_low    edge=10n hold=50u  17    1.2159  -7.0333e-06  20.244     -7.0333e-06   1.1964
+ss_cold_low_passives_low    edge=1u hold=10u   17    1.237   1.2          20.518     -9.1314e-07   1.1964
+ss_cold_low_passives_low    edge=1u hold=50u   17    1.2234  -9.1521e-07  20.451     0.1           1.1964
+ss_hot_low_passives_low     edge=10n hold=10u  17    1.2958  0.69985      15.231     0.8999        1.1972
+ss_hot_low_passives_low     edge=10n hold=50u  17    1.2622  0.79988      16.368     0.19984       1.1972
+ss_hot_low_passives_low     edge=1u hold=10u   17    1.2968  0.7          14.435     -1.6633e-07   1.1972
+ss_hot_low_passives_low     edge=1u hold=50u   17    1.2671  0.8          15.39      0.3           1.1972
+ff_hot_high_passives_high   edge=10n hold=10u  20    1.2947  0.89983      11.626     0.99983       1.1975
+ff_hot_high_passives_high   edge=10n hold=50u  20    1.2941  0.89983      11.596     -6.3366e-06   1.1975
+ff_hot_high_passives_high   edge=1u hold=10u   20    1.2794  1.2999       11.257     -6.3185e-07   1.1975
+ff_hot_high_passives_high   edge=1u hold=50u   20    1.2813  1.2999       11.495     -6.7567e-07   1.1975
+ff_cold_high_passives_high  edge=10n hold=10u  20    1.2452  1.4999       13.376     0.2998        1.1975
+ff_cold_high_passives_high  edge=10n hold=50u  20    1.2455  1.4999       13.576     -3.5718e-06   1.1975
+ff_cold_high_passives_high  edge=1u hold=10u   20    1.2459  1.4999       13.183     -2.1185e-06   1.1975
+ff_cold_high_passives_high  edge=1u hold=50u   20    1.2457  1.4999       13.665     -2.1185e-06   1.1975
 ==========================  =================  ====  ======  ===========  =========  ============  ============
 
 Bench enable
@@ -147,7 +147,7 @@ ff_hot_low                  corner's own  91.355  0.0073562    12.108     1.2507
 ff_cold_high                corner's own  1.8555  0.0004273    10.114     1.2286
 ss_cold_high                corner's own  1.6866  0.00088179   12.57      1.2163
 ss_cold_low_passives_low    corner's own  1.4499  0.0006836    16.607     1.211
-ss_hot_low_passives_low     corner's own  9.3092  0.0098847    14.375     1.2546
+ss_hot_low_passives_low     corner's own  9.3093  0.0098847    14.375     1.2546
 ff_hot_high_passives_high   corner's own  96.074  0.0065296    10.657     1.2598
 ff_cold_high_passives_high  corner's own  1.8396  0.00052419   12.974     1.2501
 ==========================  ============  ======  ===========  =========  ===========
@@ -341,20 +341,20 @@ ss_cold_low_passives_low    code=3.0                     1.1659                 
 ss_cold_low_passives_low    code=4.0                     1.1683                           47.875
 ss_cold_low_passives_low    code=5.0                     1.1706                           47.929
 ss_cold_low_passives_low    code=6.0                     1.1729                           47.914
-ss_cold_low_passives_low    code=7.0                     1.1753                           47.966
+ss_cold_low_passives_low    code=7.0                     1.1753                           47.967
 ss_cold_low_passives_low    code=8.0                     1.1777                           47.877
 ss_cold_low_passives_low    code=9.0                     1.18                             47.929
 ss_cold_low_passives_low    code=10.0                    1.1823                           47.912
 ss_cold_low_passives_low    code=11.0                    1.1847                           47.962
 ss_cold_low_passives_low    code=12.0                    1.187                            47.907
 ss_cold_low_passives_low    code=13.0                    1.1893                           47.956
-ss_cold_low_passives_low    code=14.0                    1.1917                           47.933
-ss_cold_low_passives_low    code=15.0                    1.194                            47.985
+ss_cold_low_passives_low    code=14.0                    1.1917                           47.937
+ss_cold_low_passives_low    code=15.0                    1.194                            47.986
 ss_cold_low_passives_low    code=16.0                    1.1964                           47.797
 ss_cold_low_passives_low    code=17.0                    1.1987                           47.846
 ss_cold_low_passives_low    code=18.0                    1.201                            47.828
 ss_cold_low_passives_low    code=19.0                    1.2034                           47.876
-ss_cold_low_passives_low    code=20.0                    1.2057                           47.822
+ss_cold_low_passives_low    code=20.0                    1.2057                           47.807
 ss_cold_low_passives_low    code=21.0                    1.2081                           47.868
 ss_cold_low_passives_low    code=22.0                    1.2104                           47.848
 ss_cold_low_passives_low    code=23.0                    1.2127                           47.895
@@ -656,7 +656,7 @@ ss_hot_low_passives_low     code=30.0 temp=125 vdd=1.62  1.2542                 
 ss_hot_low_passives_low     code=31.0 temp=125 vdd=1.62  1.2583                           46.538
 ff_hot_high_passives_high   code=0.0 temp=125 vdd=1.62   1.1294                           49.622
 ff_hot_high_passives_high   code=1.0 temp=125 vdd=1.62   1.134                            49.824
-ff_hot_high_passives_high   code=2.0 temp=125 vdd=1.62   1.1378                           49.68
+ff_hot_high_passives_high   code=2.0 temp=125 vdd=1.62   1.1378                           49.678
 ff_hot_high_passives_high   code=3.0 temp=125 vdd=1.62   1.142                            49.794
 ff_hot_high_passives_high   code=4.0 temp=125 vdd=1.62   1.1462                           49.667
 ff_hot_high_passives_high   code=5.0 temp=125 vdd=1.62   1.1504                           49.788
@@ -674,7 +674,7 @@ ff_hot_high_passives_high   code=16.0 temp=125 vdd=1.62  1.1967                 
 ff_hot_high_passives_high   code=17.0 temp=125 vdd=1.62  1.2009                           50.182
 ff_hot_high_passives_high   code=18.0 temp=125 vdd=1.62  1.2051                           50.201
 ff_hot_high_passives_high   code=19.0 temp=125 vdd=1.62  1.2093                           50.42
-ff_hot_high_passives_high   code=20.0 temp=125 vdd=1.62  1.2134                           50.35
+ff_hot_high_passives_high   code=20.0 temp=125 vdd=1.62  1.2135                           50.355
 ff_hot_high_passives_high   code=21.0 temp=125 vdd=1.62  1.2177                           50.609
 ff_hot_high_passives_high   code=22.0 temp=125 vdd=1.62  1.2219                           50.659
 ff_hot_high_passives_high   code=23.0 temp=125 vdd=1.62  1.2261                           50.932
@@ -688,7 +688,7 @@ ff_hot_high_passives_high   code=30.0 temp=125 vdd=1.62  1.2556                 
 ff_hot_high_passives_high   code=31.0 temp=125 vdd=1.62  1.2598                           51.628
 ff_cold_high_passives_high  code=0.0 temp=125 vdd=1.62   1.1294                           49.622
 ff_cold_high_passives_high  code=1.0 temp=125 vdd=1.62   1.134                            49.824
-ff_cold_high_passives_high  code=2.0 temp=125 vdd=1.62   1.1378                           49.68
+ff_cold_high_passives_high  code=2.0 temp=125 vdd=1.62   1.1378                           49.678
 ff_cold_high_passives_high  code=3.0 temp=125 vdd=1.62   1.142                            49.794
 ff_cold_high_passives_high  code=4.0 temp=125 vdd=1.62   1.1462                           49.667
 ff_cold_high_passives_high  code=5.0 temp=125 vdd=1.62   1.1504                           49.788
@@ -706,7 +706,7 @@ ff_cold_high_passives_high  code=16.0 temp=125 vdd=1.62  1.1967                 
 ff_cold_high_passives_high  code=17.0 temp=125 vdd=1.62  1.2009                           50.182
 ff_cold_high_passives_high  code=18.0 temp=125 vdd=1.62  1.2051                           50.201
 ff_cold_high_passives_high  code=19.0 temp=125 vdd=1.62  1.2093                           50.42
-ff_cold_high_passives_high  code=20.0 temp=125 vdd=1.62  1.2134                           50.35
+ff_cold_high_passives_high  code=20.0 temp=125 vdd=1.62  1.2135                           50.355
 ff_cold_high_passives_high  code=21.0 temp=125 vdd=1.62  1.2177                           50.609
 ff_cold_high_passives_high  code=22.0 temp=125 vdd=1.62  1.2219                           50.659
 ff_cold_high_passives_high  code=23.0 temp=125 vdd=1.62  1.2261                           50.932
@@ -775,12 +775,12 @@ Bench trim
 ==========================  ==========  ========  ============  ============
 crossing                    conditions  span_pct  step_max_pct  step_min_pct
 ==========================  ==========  ========  ============  ============
-ss_hot_low                  temp=27     7.9719    0.26105       0.2563
-ff_hot_low                  temp=27     8.0538    0.26282       0.25865
-ff_cold_high                temp=27     8.0393    0.26258       0.25855
-ss_cold_high                temp=27     7.9532    0.26111       0.25566
-ss_cold_low_passives_low    temp=27     7.8943    0.26168       0.25365
-ss_hot_low_passives_low     temp=27     7.8943    0.26168       0.25365
-ff_hot_high_passives_high   temp=27     8.0937    0.26386       0.25785
-ff_cold_high_passives_high  temp=27     8.0937    0.26386       0.25785
+ss_hot_low                  temp=27     7.9719    0.26107       0.25626
+ff_hot_low                  temp=27     8.0538    0.26284       0.2587
+ff_cold_high                temp=27     8.0393    0.26264       0.25842
+ss_cold_high                temp=27     7.9532    0.26109       0.25523
+ss_cold_low_passives_low    temp=27     7.8944    0.26169       0.2536
+ss_hot_low_passives_low     temp=27     7.8944    0.26169       0.2536
+ff_hot_high_passives_high   temp=27     8.0937    0.26387       0.25792
+ff_cold_high_passives_high  temp=27     8.0937    0.26387       0.25792
 ==========================  ==========  ========  ============  ============

@@ -179,7 +179,7 @@ Parameter                          Limit            Typical  Worst    Source and
 span, code 0 to 31 (%)             at least 7.75    8.009    7.894    extracted; corners,
                                                                       crossings
 largest step (%)                   at most 0.3      0.262    0.264    same
-smallest step (%)                  at least 0.2     0.258    0.254    same
+smallest step (%)                  at least 0.2     0.257    0.254    same
 VREF at code 0 (V)                                  1.1515            extracted; corners
 VREF at code 31 (V)                                 1.2478            extracted; corners
 =================================  ===============  =======  =======  =====================
@@ -222,8 +222,8 @@ Parameter                                           Limit           Typical  Wor
 ==================================================  ==============  =======  =============  =============================
 settled within 1% after a 10 us ramp (us)           at most 50      15.8     29.0           extracted; corners, crossings
 VREF peak after the ramp, mid code, 2 pF (V)        at most 1.32    1.230    1.281          same
-VREF peak over the dip sweep (V)                    at most 1.32    1.241    1.306          same
-back within 1% over the dip sweep (us)              at most 20      15.9     22.3, missed   same
+VREF peak over the dip sweep (V)                    at most 1.32    1.240    1.306          same
+back within 1% over the dip sweep (us)              at most 20      16.0     22.3, missed   same
 lowest VREF after a 1 us step to 1.62 V (V)         at least 1.14   1.183    1.162          same
 VREF after a start from the high-current state (V)  1.176 to 1.224  1.2012   1.1964         same
 ==================================================  ==============  =======  =============  =============================

@@ -1447,3 +1447,7 @@ Fix
     with the same decisions, and the self-trim at tt finished in 25 minutes
     beside seven other runs, where the default solver's run had not finished
     after 40.
+
+  ``.ci/run`` on a clean clone then took 66 minutes on this machine, with
+  nothing else running: 53 for the sign-off of samref, whose rows and faults
+  gave the same verdicts as before.

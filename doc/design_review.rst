@@ -634,3 +634,13 @@ errors.
        short of the comparator's gate contacts on its 0.35 um gates").
      - ``make npc`` in ``make check`` (layout/npc_enclosure.py, every drawn
        leaf); the comparator's planted fault cmp_npc_as_wide_as_gate.
+   * - 22. CI ran past its 7,200 s: transients held to 20 ns steps, and the
+       model's runs at a corner's own temperature repeating those at 27 C.
+     - serious (nothing lands)
+     - Longest steps in the vref, trim and supply benches, the dips' return
+       read at its interpolated crossing, KLU for the whole circuit, and one
+       characterisation of the model for each corner (design notes, "CI ran
+       past its two hours").
+     - tests/test_figures.py (a return that does not move with the step) and
+       tests/test_model.py (runs that differ only in temperature simulate
+       once); .ci/run on a clean clone: 66 minutes on this 8-core machine.

@@ -6,8 +6,8 @@ Typed out by ``python3 -m samref.crossings`` from the logs of
 The self-trim bench ran once at each corner below, trimmed at 27 C, without
 mismatch, with every drawn leaf extracted from its layout and an estimate of
 the wiring between the leaves. The rows are those of signoff/samref.toml,
-which CI holds at tt alone because a run takes about 12 minutes; here they
-are judged at every corner.
+which CI holds at tt alone because each run is one of its longest; here
+they are judged at every corner.
 
 Corners
 -------
@@ -32,7 +32,7 @@ Bench selftrim
 =========  ==========  ====  =========  =======  =========  ================
 corner     conditions  code  error_pct  done_us  settle_us  settle_margin_us
 =========  ==========  ====  =========  =======  =========  ================
-tt         temp=27.0   16    0.10301    2710.1   5.9999     12
+tt         temp=27.0   16    0.10301    2710.1   6          12
 slow_cold  temp=27.0   16    0.086165   2710.1   5.9999     12
 fast_hot   temp=27.0   15    -0.12021   2710.1   5.9999     12
 =========  ==========  ====  =========  =======  =========  ================

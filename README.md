@@ -162,8 +162,8 @@ judged at 27 C at each corner.
 | start-up, settled within 1% after a 10 us ramp (us) | at most 50 | 15.8 | 29.0 | 7.7 | 27.7 | corners, crossings |
 | VREF peak after the ramp, mid code, 2 pF (V) | at most 1.32 (project row) | 1.230 | 1.210 | 1.281 | 1.265 | corners, crossings |
 | VREF at the end of the start-up run (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
-| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.241 | 1.248 | 1.306 | 1.297 | corners, crossings |
-| return within 1% over the dip sweep (us) | at most 20 (project row) | 15.9 | **22.3, missed** | 9.9 | **20.5, missed** (ss_cold_low_passives_low) | corners, crossings |
+| VREF peak over the dip sweep (V) | at most 1.32 (project row) | 1.240 | 1.247 | 1.306 | 1.297 | corners, crossings |
+| return within 1% over the dip sweep (us) | at most 20 (project row) | 16.0 | **22.3, missed** | 9.9 | **20.5, missed** (ss_cold_low_passives_low) | corners, crossings |
 | lowest VREF after a 1 us supply step to 1.62 V (V) | at least 1.14 (project row) | 1.183 | 1.197 | 1.162 | 1.162 | corners, crossings |
 | supply current (uA) | at most 30 at tt | 9.41 | 6.61 | 13.81 | 13.87 | corners, crossings |
 | supply current with EN low (nA) | at most 10 at tt (project row) | 1.77 | 1.50 | 96.3 | 96.1 | corners, crossings |
@@ -173,7 +173,7 @@ judged at 27 C at each corner.
 | start-up current left on (uA) | at most 0.3 | 0.150 | 0.082 | 0.247 | 0.228 | corners, crossings |
 | trim span at 27 C (%) | at least 7.75 | 8.009 | 7.972 | 8.039 | 7.894 | corners, crossings |
 | largest trim step at 27 C (%) | at most 0.3 | 0.262 | 0.261 | 0.263 | 0.264 | corners, crossings |
-| smallest trim step at 27 C (%) | at least 0.2 | 0.258 | 0.256 | 0.259 | 0.254 | corners, crossings |
+| smallest trim step at 27 C (%) | at least 0.2 | 0.257 | 0.256 | 0.258 | 0.254 | corners, crossings |
 | VREF after a start from the high-current state (V) | 1.176 to 1.224 (project row) | 1.2012 | 1.1966 | 1.1977 | 1.1964 | corners, crossings |
 | untrimmed 3 sigma of VREF (%) | at most 2 | 1.588 | 1.595 | 1.578 | | model (0.98 of the mismatch run) |
 | 3 sigma of VREF after trim, RMS error from 1.200 V (%) | at most 0.25 | 0.2323 | 0.2322 | 0.2335 | | model (the comparator's offset and noise from its benches, extracted; VTRIM within 0.2 mV rms) |
@@ -270,9 +270,9 @@ d_cosim (wrapped by benches/samref_seq_cosim.sv, which makes the 4 MHz
 clock), from the supply ramp to DONE at 27 C, with VTRIM at 1.20155 V through
 1 kOhm. It prints the code found, VREF's error from 1.200 V after DONE, and
 the margin of the settle wait, read from VREF at the comparator's latch
-instants. A run takes about 25 minutes (CI's four runs took 26 minutes side
-by side in `signoff sim`, with four other runs beside them), so CI holds it at
-tt and on the fixed-seed mismatch samples of its row at tt; `make selftrim` runs it at the three corners and
+instants. A run takes about 20 minutes (19 to 23 in CI's sign-off, 17 in
+`make selftrim`), so CI holds it at tt and on the fixed-seed mismatch samples
+of its row at tt; `make selftrim` runs it at the three corners and
 writes doc/selftrim.rst.
 
 `make trim-mc` runs the trim bench with 300 mismatch samples at tt and 40 at
@@ -301,14 +301,18 @@ Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
 `make check`, which draws the layouts, checks NPC around their poly contacts
-(`make npc`), runs `make release-mc` (1.3
-minutes with JOBS=8; `make check` uses the default JOBS=4) and then the ten
-configurations. CI runs past the 30 minutes it aims at: in a clean clone on this 8-core machine, with nothing else running,
-`.ci/run` took 65 minutes, the sign-off of samref 58 of them (42 for its
-rows, 16 for its six faults). The
-self-trim runs (12 to 17 minutes each, at tt, on three mismatch samples and
-for the comparator's fault) and the model (about 9 minutes a run, most of it
-the comparator's 40 copies) are the longest. Other targets: `make layout`, `make npc`, `make views`, `make corners`,
+(`make npc`), runs `make release-mc` (3.4 minutes with the default JOBS=4
+of `make check`) and then the ten configurations. CI runs past the 30
+minutes it aims at and within the two hours it may take: in a clean clone
+on this 8-core machine, with nothing else running, `.ci/run` took 66
+minutes, 4 before the sign-offs, 53 for samref (34 for its rows, 20 for its
+six faults) and 9 for the nine drawn leaves. The self-trim runs (19 to 23
+minutes each, at tt, on three mismatch samples and for the comparator's
+fault) are the longest, and the sign-off queues them behind the runs of the
+locked rows; the model took 11 minutes a corner with three ngspice runs at
+a time, most of it the comparator's 40 copies, and its two runs at each
+corner, at the corner's own temperature and at 27 C, shared one
+characterisation (design notes, "CI ran past its two hours"). Other targets: `make layout`, `make npc`, `make views`, `make corners`,
 `make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench
 and its transient after a supply ramp, psrr_ramp, on 40 mismatch samples at
 ff_cold_high_passives_high, where the start-up's release has its least
