@@ -1449,5 +1449,6 @@ Fix
     after 40.
 
   ``.ci/run`` on a clean clone then took 66 minutes on this machine, with
-  nothing else running: 53 for the sign-off of samref, whose rows and faults
-  gave the same verdicts as before.
+  nothing else running, 53 of them for the sign-off of samref, whose rows
+  and faults gave the same verdicts as before; a second clean clone took 44
+  minutes.

@@ -643,4 +643,4 @@ errors.
        past its two hours").
      - tests/test_figures.py (a return that does not move with the step) and
        tests/test_model.py (runs that differ only in temperature simulate
-       once); .ci/run on a clean clone: 66 minutes on this 8-core machine.
+       once); .ci/run on clean clones: 66 and 44 minutes on this 8-core machine.

@@ -270,7 +270,7 @@ d_cosim (wrapped by benches/samref_seq_cosim.sv, which makes the 4 MHz
 clock), from the supply ramp to DONE at 27 C, with VTRIM at 1.20155 V through
 1 kOhm. It prints the code found, VREF's error from 1.200 V after DONE, and
 the margin of the settle wait, read from VREF at the comparator's latch
-instants. A run takes about 20 minutes (19 to 23 in CI's sign-off, 17 in
+instants. A run takes 12 to 23 minutes (in the two CI runs below; 17 in
 `make selftrim`), so CI holds it at tt and on the fixed-seed mismatch samples
 of its row at tt; `make selftrim` runs it at the three corners and
 writes doc/selftrim.rst.
@@ -301,16 +301,18 @@ Both set up what they use: the Makefile builds build/venv with the pinned
 Python packages on first use and puts it first on PATH for the benches'
 scripts. `.ci/run` installs the system tools that the checks call and runs
 `make check`, which draws the layouts, checks NPC around their poly contacts
-(`make npc`), runs `make release-mc` (3.4 minutes with the default JOBS=4
-of `make check`) and then the ten configurations. CI runs past the 30
-minutes it aims at and within the two hours it may take: in a clean clone
+(`make npc`), runs `make release-mc` (2.2 to 3.4 minutes with the default
+JOBS=4 of `make check`) and then the ten configurations. CI runs past the 30
+minutes it aims at and within the two hours it may take: in clean clones
 on this 8-core machine, with nothing else running, `.ci/run` took 66
-minutes, 4 before the sign-offs, 53 for samref (34 for its rows, 20 for its
-six faults) and 9 for the nine drawn leaves. The self-trim runs (19 to 23
-minutes each, at tt, on three mismatch samples and for the comparator's
+minutes at c621555 (4 before the sign-offs, 53 for samref, of which 34 for
+its rows and 20 for its six faults, and 9 for the nine drawn leaves) and 44
+minutes at 2a74547 (3, 35 with 22 and 13, and 7), the same work on a machine
+whose speed varies. The self-trim runs (12 to 23
+minutes each in those two runs, at tt, on three mismatch samples and for the comparator's
 fault) are the longest, and the sign-off queues them behind the runs of the
-locked rows; the model took 11 minutes a corner with three ngspice runs at
-a time, most of it the comparator's 40 copies, and its two runs at each
+locked rows; the model took 6 to 11 minutes a corner with three ngspice runs
+at a time, most of it the comparator's 40 copies, and its two runs at each
 corner, at the corner's own temperature and at 27 C, shared one
 characterisation (design notes, "CI ran past its two hours"). Other targets: `make layout`, `make npc`, `make views`, `make corners`,
 `make crossings` (doc/crossings.rst), `make release-mc` (the psrr bench
