@@ -238,7 +238,7 @@ def test_runs_that_differ_only_in_temperature_simulate_once(tmp_path, monkeypatc
 
     monkeypatch.setattr(model, "characterise", characterise)
     first = model.shared_characterisation(tmp_path / "tt", *write_run(tmp_path / "tt", 27), 1)
-    second = model.shared_characterisation(tmp_path / "tt_temp_27", *write_run(tmp_path / "tt_temp_27", 27), 1)
+    second = model.shared_characterisation(tmp_path / "tt_temp_125", *write_run(tmp_path / "tt_temp_125", 125), 1)
     third = model.shared_characterisation(tmp_path / "ss", *write_run(tmp_path / "ss", 27, ".include /kit/ss.spice"), 1)
     assert calls == [tmp_path / "tt", tmp_path / "ss"]
     assert second == first
